@@ -1,0 +1,27 @@
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+
+.PHONY: all link check test signoff clean
+
+all: link
+
+include rtl/rules.mk
+
+link: ctrl-rtl
+	signoff sim signoff/horlux.toml link --corner tt
+
+test: ctrl-rtl
+	python3 -m pytest -q tests
+
+signoff: ctrl-rtl
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "open items (signoff/pending):"
+	@grep -v '^#' signoff/pending
+
+check: test signoff
+
+benches/prbs7.spice: horlux/prbs.py
+	python3 -m horlux.prbs > $@
+
+clean:
+	rm -rf build

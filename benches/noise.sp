@@ -1,0 +1,24 @@
+Horlux input noise current in the high range
+.include ../netlists/horlux_afe.spice
+.include harness.spice
+XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
+.param iavg=0 vddd=1.2
+
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+IPD 0 PDK dc {iavg} ac 1
+VRST RST_S 0 {vddd}
+VLO LO_S 0 0
+VINJ INJ_S 0 0
+VU1 U1_S 0 0
+VU2 U2_S 0 0
+
+.control
+set num_threads=1
+noise v(outp,outn) ipd dec 40 100k 600meg
+* ngspice gives the integrated totals as rms values, not as powers.
+setplot noise2
+let in_rms_na = inoise_total * 1e9
+print in_rms_na
+.endc
+.end

@@ -1,0 +1,31 @@
+Horlux output offset with mismatch
+.include ../netlists/horlux_afe.spice
+.include harness.spice
+XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
+.param iavg=0 vddd=1.2 lo=0
+
+VDD VDD 0 {vdd}
+VDDD VDDD 0 {vddd}
+IPD 0 PDK dc {iavg}
+VRST RST_S 0 {vddd}
+VLO LO_S 0 {lo*vddd}
+VINJ INJ_S 0 0
+VU1 U1_S 0 0
+VU2 U2_S 0 0
+
+.control
+set num_threads=1
+
+* high range
+op
+let vos_mv = (v(outp) - v(outn)) * 1e3
+print vos_mv
+
+* low range
+alterparam lo=1
+reset
+op
+let vos_mv = (v(outp) - v(outn)) * 1e3
+print vos_mv
+.endc
+.end

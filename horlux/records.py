@@ -1,0 +1,74 @@
+import math
+import os
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    pass
+
+
+def signoff_dir(argument=None):
+    folder = argument or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise RecordError("no data folder: give --dir or set SIGNOFF_DIR")
+    path = Path(folder)
+    if not path.is_dir():
+        raise RecordError(f"data folder {path} does not exist")
+    return path
+
+
+def read_wrdata(path, vectors):
+    """Read a file written by ngspice's wrdata.
+
+    Accepted layouts: the default pairs (time v1 time v2 ...), or one time
+    column followed by the vectors (set wr_singlescale), each with or without
+    the header line of set wr_vecnames. Returns (time, [vector, ...]).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise RecordError(f"{path}: empty")
+    if not _is_number(lines[0][0]):
+        lines = lines[1:]
+    if len(lines) < 4:
+        raise RecordError(f"{path}: only {len(lines)} data lines")
+    width = len(lines[0])
+    for number, fields in enumerate(lines, 1):
+        if len(fields) != width:
+            raise RecordError(f"{path}: data line {number} has {len(fields)} columns, expected {width} (truncated?)")
+    try:
+        table = np.array(lines, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path}: not numeric ({error})") from None
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: holds nan or inf")
+
+    paired = width % 2 == 0 and all(np.array_equal(table[:, 0], table[:, k]) for k in range(2, width, 2))
+    if paired:
+        columns = [table[:, k] for k in range(1, width, 2)]
+    else:
+        columns = [table[:, k] for k in range(1, width)]
+    if len(columns) != vectors:
+        raise RecordError(f"{path}: holds {len(columns)} vectors, expected {vectors}")
+
+    time = table[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not rise monotonically")
+    return time, columns
+
+
+def _is_number(text):
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def print_figure(name, value):
+    if value is None or not math.isfinite(value):
+        raise RecordError(f"figure {name} has no finite value")
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,85 @@
+`timescale 1ns/1ps
+
+module horlux_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic range_lo,
+    input  logic test_en,
+    output logic range_q,
+    output logic inj_on,
+    output logic unit1,
+    output logic unit2,
+    output logic test_mark
+);
+
+    // 256 clocks of settling, then four rounds of off, level 1, off, level 2
+    localparam int unsigned SETTLE_CLOCKS = 256;
+    localparam int unsigned STEP_CLOCKS = 32;
+    localparam int unsigned ROUNDS = 4;
+    localparam int unsigned LAST_COUNT = SETTLE_CLOCKS + ROUNDS * 4 * STEP_CLOCKS - 1;
+
+    logic [1:0] test_en_sync;
+    logic [1:0] range_sync;
+    logic       test_en_last;
+    logic       running;
+    logic [9:0] count;
+    logic [9:0] count_next;
+    logic       start;
+    logic       level1_next;
+    logic       level2_next;
+
+    // The test_en synchroniser resets high, so that a test starts only on a
+    // rising edge seen after reset and never because test_en was held high
+    // through it.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            test_en_sync <= 2'b11;
+            test_en_last <= 1'b1;
+            range_sync   <= 2'b00;
+        end else begin
+            test_en_sync <= {test_en_sync[0], test_en};
+            test_en_last <= test_en_sync[1];
+            range_sync   <= {range_sync[0], range_lo};
+        end
+    end
+
+    assign start = test_en_sync[1] && !test_en_last;
+
+    // step decode
+    assign count_next  = count + 10'd1;
+    assign level1_next = (count_next >= SETTLE_CLOCKS) && count_next[5];
+    assign level2_next = level1_next && count_next[6];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running   <= 1'b0;
+            count     <= '0;
+            range_q   <= 1'b0;
+            inj_on    <= 1'b0;
+            unit1     <= 1'b0;
+            unit2     <= 1'b0;
+            test_mark <= 1'b0;
+        end else if (running) begin
+            if (!test_en_sync[1] || count == LAST_COUNT) begin
+                running   <= 1'b0;
+                inj_on    <= 1'b0;
+                unit1     <= 1'b0;
+                unit2     <= 1'b0;
+                test_mark <= 1'b0;
+            end else begin
+                count     <= count_next;
+                unit1     <= level1_next;
+                unit2     <= level2_next;
+                test_mark <= level1_next;
+            end
+        end else begin
+            range_q <= range_sync[1];
+            if (start) begin
+                running <= 1'b1;
+                count   <= '0;
+                inj_on  <= 1'b1;
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,160 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from horlux import tester
+from horlux.records import RecordError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LEVEL_TIME = 320e-9
+START = 400e-9
+MARK_LEAD = 0.3e-9
+
+
+def one_pole(t, f3db):
+    return np.where(t > 0, 1 - np.exp(-2 * math.pi * f3db * np.clip(t, 0, None)), 0.0)
+
+
+def butterworth(t, f3db):
+    omega = 2 * math.pi * f3db
+    zeta = 1 / math.sqrt(2)
+    damped = omega * math.sqrt(1 - zeta ** 2)
+    tc = np.clip(t, 0, None)
+    value = 1 - np.exp(-zeta * omega * tc) * (np.cos(damped * tc) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * tc))
+    return np.where(t > 0, value, 0.0)
+
+
+def sequence(first, second, repeats=4):
+    """Pulse currents in the controller's order: off, first, off, second, repeated."""
+    schedule = []
+    for repeat in range(repeats):
+        base = START + 4 * repeat * LEVEL_TIME
+        schedule += [(base, first), (base + LEVEL_TIME, 0.0),
+                     (base + 2 * LEVEL_TIME, second), (base + 3 * LEVEL_TIME, 0.0)]
+    return schedule
+
+
+def record(schedule, transimpedance, response, f3db, droop=5e-6, injection=2e-3, seed=1):
+    rng = np.random.default_rng(seed)
+    end = schedule[-1][0] + LEVEL_TIME
+    steps = rng.uniform(5e-12, 15e-12, int(end / 5e-12))
+    time = np.cumsum(steps)
+    time = time[time < end]
+    voltage = np.full(time.shape, 0.013)
+    mark = np.zeros(time.shape)
+    current = 0.0
+    for edge_time, after in schedule:
+        delta = after - current
+        since = time - (edge_time + MARK_LEAD)
+        voltage += transimpedance * delta * response(since, f3db) * np.exp(-np.clip(since, 0, None) / droop)
+        voltage += math.copysign(injection, delta) * np.exp(-np.clip(since, 0, None) / 50e-12) * (since > 0)
+        level = 1.2 if after else 0.0
+        mark = np.where(time >= edge_time, level, mark)
+        current = after
+    return time, voltage, mark
+
+
+def write_wrdata(path, time, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+@pytest.mark.parametrize("response, f3db", [(one_pole, 700e6), (butterworth, 800e6)])
+def test_known_transimpedance_and_bandwidth(response, f3db):
+    schedule = sequence(10e-6, 20e-6)
+    time, voltage, mark = record(schedule, 3162.0, response, f3db)
+    edges = tester.mark_edges(time, mark, 10e-6, 20e-6, pulses=8)
+    result = tester.measure(time, voltage, edges, 10e-6, 20e-6, settle=60e-9, width=120e-9, guard=5e-9)
+    assert result.transimpedance == pytest.approx(3162.0, rel=0.005)
+    assert result.bandwidth == pytest.approx(f3db, rel=0.03)
+
+
+def test_levels_in_both_orders():
+    forward = record(sequence(10e-6, 20e-6), 316.0, one_pole, 900e6)
+    reverse = record(sequence(20e-6, 10e-6), 316.0, one_pole, 900e6)
+    first = tester.measure(forward[0], forward[1], tester.mark_edges(forward[0], forward[2], 10e-6, 20e-6))
+    second = tester.measure(reverse[0], reverse[1], tester.mark_edges(reverse[0], reverse[2], 20e-6, 10e-6))
+    assert first.transimpedance == pytest.approx(316.0, rel=0.005)
+    assert second.transimpedance == pytest.approx(316.0, rel=0.005)
+    assert first.bandwidth == pytest.approx(900e6, rel=0.03)
+    assert second.bandwidth == pytest.approx(900e6, rel=0.03)
+
+
+def test_schedule_input_and_sign():
+    schedule = sequence(50e-6, 100e-6)
+    time, voltage, _ = record(schedule, -316.0, one_pole, 700e6)
+    shifted = [(edge_time + MARK_LEAD, current) for edge_time, current in schedule]
+    result = tester.measure(time, voltage, tester.schedule_edges(shifted))
+    assert result.transimpedance == pytest.approx(-316.0, rel=0.005)
+    assert result.bandwidth == pytest.approx(700e6, rel=0.03)
+
+
+def test_wrong_levels_change_the_figure():
+    time, voltage, mark = record(sequence(10e-6, 20e-6), 3162.0, one_pole, 700e6)
+    doubled = tester.measure(time, voltage, tester.mark_edges(time, mark, 20e-6, 40e-6))
+    swapped = tester.measure(time, voltage, tester.mark_edges(time, mark, 20e-6, 10e-6))
+    assert doubled.transimpedance == pytest.approx(1581.0, rel=0.005)
+    assert swapped.transimpedance == pytest.approx(-3162.0, rel=0.005)
+
+
+def test_truncated_record_fails():
+    time, voltage, mark = record(sequence(10e-6, 20e-6), 3162.0, one_pole, 700e6)
+    keep = time < START + 14.5 * LEVEL_TIME
+    with pytest.raises(RecordError, match="TEST_MARK ends high"):
+        tester.mark_edges(time[keep], mark[keep], 10e-6, 20e-6)
+    edges = tester.mark_edges(time, mark, 10e-6, 20e-6)
+    keep = time < edges[-1].time + 0.3 * LEVEL_TIME
+    with pytest.raises(RecordError, match="truncated"):
+        tester.measure(time[keep], voltage[keep], edges)
+
+
+def test_truncated_file_fails():
+    with pytest.raises(RecordError, match="truncated"):
+        read_wrdata(CASES / "tm_truncated.txt", 2)
+
+
+@pytest.mark.parametrize("content, message", [
+    ("", "empty"),
+    ("0 1 0 0\n1e-9 1 1e-9 0\nabc def ghi jkl\n2e-9 1 2e-9 0\n3e-9 1 3e-9 0\n", "not numeric"),
+    ("0 1 0 0\n1e-9 nan 1e-9 0\n2e-9 1 2e-9 0\n3e-9 1 3e-9 0\n", "nan"),
+    ("0 1 0 0\n2e-9 1 2e-9 0\n1e-9 1 1e-9 0\n3e-9 1 3e-9 0\n", "monotonically"),
+    ("0 1\n1e-9 1\n2e-9 1\n3e-9 1\n", "expected 2"),
+])
+def test_garbled_files_fail(tmp_path, content, message):
+    path = tmp_path / "tm.txt"
+    path.write_text(content)
+    with pytest.raises(RecordError, match=message):
+        read_wrdata(path, 2)
+
+
+def test_flat_mark_fails():
+    time, voltage, mark = record(sequence(10e-6, 20e-6), 3162.0, one_pole, 700e6)
+    with pytest.raises(RecordError, match="never toggles"):
+        tester.mark_edges(time, np.zeros_like(mark), 10e-6, 20e-6)
+
+
+def test_command_line(tmp_path):
+    time, voltage, mark = record(sequence(10e-6, 20e-6), 3162.0, one_pole, 700e6)
+    step = slice(None, None, 4)
+    write_wrdata(tmp_path / "tm_high.txt", time[step], voltage[step], mark[step])
+    command = [sys.executable, "-m", "horlux.tester", "--range", "high", "--levels", "10e-6", "20e-6"]
+    environment = {"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["z_high_ohm"]) == pytest.approx(3162.0, rel=0.005)
+    assert float(figures["bw_high_mhz"]) == pytest.approx(700.0, rel=0.03)
+
+    (tmp_path / "tm_high.txt").write_text((CASES / "tm_truncated.txt").read_text())
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and "truncated" in result.stderr
+    result = subprocess.run(command[:-3] + ["--levels", "10e-6", "20e-6", "--dir", str(tmp_path / "none")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0 and "does not exist" in result.stderr
