@@ -20,6 +20,6 @@ set wr_vecnames
 save outp outn pattern
 tran 10p 130n 0 20p
 linearize
-wrdata link.txt v(outp,outn) v(pattern)
+wrdata eye.txt v(outp,outn) v(pattern)
 .endc
 .end

@@ -13,14 +13,14 @@ VINJ INJ_S 0 0
 VU1 U1_S 0 0
 VU2 U2_S 0 0
 
-* Two periods settle the start, the last four are analysed.
+* The first period settles the start, the last four are analysed.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 5p 120n 0 5p
+tran 10p 100n 0 10p
 linearize
-wrdata thd.txt v(outp,outn)
+wrdata thd_low.txt v(outp,outn)
 .endc
 .end

@@ -180,6 +180,16 @@ def step_bandwidth(response, resolution, final):
     return float(f0 + (1 / math.sqrt(2) - m0) * (f1 - f0) / (m1 - m0))
 
 
+def photodiode_reference(path):
+    """Mean transimpedance magnitude of a mid-band ac record, the figure the test mode is held to."""
+    _, (magnitude,) = read_wrdata(path, 1)
+    if np.any(magnitude <= 0):
+        raise RecordError(f"{path}: a transimpedance magnitude is not positive")
+    if np.ptp(magnitude) > 0.01 * np.mean(magnitude):
+        raise RecordError(f"{path}: the magnitude moves by more than 1 % across the record, so it is not mid-band")
+    return float(np.mean(magnitude))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m horlux.tester",
@@ -193,6 +203,8 @@ def main(argv=None):
     parser.add_argument("--pulses", type=int, default=8, help="TEST_MARK pulses expected, 0 for any")
     parser.add_argument("--settle", type=float, help="wait after an edge before its window, s")
     parser.add_argument("--width", type=float, help="window length, s")
+    parser.add_argument("--reference", help="wrdata file of the photodiode-driven transimpedance magnitude at "
+                        "mid-band; adds err_RANGE_pct against its mean")
     args = parser.parse_args(argv)
     try:
         folder = signoff_dir(args.dir)
@@ -202,6 +214,9 @@ def main(argv=None):
         result = measure(time, voltage, edges, level1, level2, settle=args.settle, width=args.width)
         print_figure(f"z_{args.range}_ohm", result.transimpedance)
         print_figure(f"bw_{args.range}_mhz", result.bandwidth / 1e6)
+        if args.reference:
+            reference = photodiode_reference(folder / args.reference)
+            print_figure(f"err_{args.range}_pct", 100 * (result.transimpedance / reference - 1))
     except RecordError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

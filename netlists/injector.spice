@@ -3,8 +3,6 @@
 * logic complements
 XIOP onb INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1          $ inverter
 XION onb INJ_ON VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1        $ inverter
-XILP lob LO VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1              $ inverter
-XILN lob LO VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1            $ inverter
 XI1P unit1inverted UNIT1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  $ inverter
 XI1N unit1inverted UNIT1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ inverter
 XI2P unit2inverted UNIT2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  $ inverter
@@ -60,7 +58,7 @@ XQD dump dump VSS VSS npn13G2 Nx=2                             $ dump node at on
 XCD dump VSS cap_cmim w=36u l=36u                              $ 2 pF dump decoupling
 
 * range selection of the extra sources
-XSLP casclow lob pcasc VDD sg13_hv_pmos w=2u l=0.5u ng=1       $ cascode gate to its reference in the low range
+XSLP casclow LO pcasc VSS sg13_hv_nmos w=2u l=0.5u ng=1       $ cascode gate to its reference in the low range, nmos because it passes 0.9 V
 XSLH casclow LO VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1          $ cascode gate to VDD in the high range
 
 * unit 1

@@ -158,3 +158,41 @@ def test_command_line(tmp_path):
     result = subprocess.run(command[:-3] + ["--levels", "10e-6", "20e-6", "--dir", str(tmp_path / "none")],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0 and "does not exist" in result.stderr
+
+
+def write_reference(path, magnitudes):
+    frequency = np.linspace(9e6, 11e6, len(magnitudes))
+    path.write_text("".join(f"{f:.6e} {m:.6e}\n" for f, m in zip(frequency, magnitudes)))
+
+
+def test_reference_is_the_mean_midband_magnitude(tmp_path):
+    write_reference(tmp_path / "zpd.txt", [3160.0, 3161.0, 3162.0, 3161.0, 3160.0])
+    assert tester.photodiode_reference(tmp_path / "zpd.txt") == pytest.approx(3160.8)
+
+
+def test_reference_refuses_a_sloping_or_garbled_record(tmp_path):
+    write_reference(tmp_path / "slope.txt", [3000.0, 3100.0, 3200.0, 3300.0, 3400.0])
+    with pytest.raises(RecordError):
+        tester.photodiode_reference(tmp_path / "slope.txt")
+    (tmp_path / "garbled.txt").write_text("9e6 3160\n9.5e6 x\n1e7 3160\n1.05e7 3160\n1.1e7 3160\n")
+    with pytest.raises(RecordError):
+        tester.photodiode_reference(tmp_path / "garbled.txt")
+    with pytest.raises(RecordError):
+        tester.photodiode_reference(tmp_path / "missing.txt")
+
+
+def test_error_figure_has_the_sign_of_the_test_mode_excess(tmp_path):
+    time = np.arange(0, START + 17 * LEVEL_TIME, 10e-12)
+    current = np.zeros_like(time)
+    mark = np.zeros_like(time)
+    for start, level in sequence(10e-6, 20e-6):
+        current[time >= start] = level
+        mark[time >= start + MARK_LEAD] = 1.0 if level else 0.0
+    voltage = 3200.0 * current
+    (tmp_path / "tm_high.txt").write_text("".join(f"{t:.6e} {v:.6e} {m:.1f}\n" for t, v, m in zip(time, voltage, mark)))
+    write_reference(tmp_path / "zpd.txt", [3100.0] * 5)
+    done = subprocess.run([sys.executable, "-m", "horlux.tester", "--range", "high", "--levels", "10e-6", "20e-6",
+                           "--reference", "zpd.txt", "--dir", str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
+    assert float(figures["err_high_pct"]) == pytest.approx(100 * (3200 / 3100 - 1), abs=0.05)
