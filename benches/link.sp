@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn pattern
-tran 10p 130n 0 20p
+tran 10p 129n 0 20p
 linearize
 wrdata eye.txt v(outp,outn) v(pattern)
 .endc

@@ -16,16 +16,24 @@ VU2 U2_S 0 0
 .control
 set num_threads=1
 
+* A main sink under 2 uA means the loop has railed.
+
 * high range
 op
 let vos_mv = (v(outp) - v(outn)) * 1e3
-print vos_mv
+let sink_ua = @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] * 1e6
+let ota_in_mv = (v(xafe.xtop.xdc.sp) - v(xafe.xtop.xdc.sn)) * 1e3
+let divider_error_pct = 100 * (v(xafe.xtop.xdc.sp) / v(outp) - v(xafe.xtop.xdc.sn) / v(outn)) / (v(xafe.xtop.xdc.sn) / v(outn))
+print vos_mv sink_ua ota_in_mv divider_error_pct
 
 * low range
 alterparam lo=1
 reset
 op
 let vos_mv = (v(outp) - v(outn)) * 1e3
-print vos_mv
+let sink_ua = @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] * 1e6
+let ota_in_mv = (v(xafe.xtop.xdc.sp) - v(xafe.xtop.xdc.sn)) * 1e3
+let divider_error_pct = 100 * (v(xafe.xtop.xdc.sp) / v(outp) - v(xafe.xtop.xdc.sn) / v(outn)) / (v(xafe.xtop.xdc.sn) / v(outn))
+print vos_mv sink_ua ota_in_mv divider_error_pct
 .endc
 .end

@@ -1,22 +1,125 @@
-Horlux collector-emitter voltages through power-up, mode changes and light steps
+Horlux collector-emitter voltages through power-up, mode changes, light steps and data
 .include ../netlists/horlux_afe.spice
 .include harness.spice
+.include prbs7.spice
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
-.param vddd=1.2 light=0 step=0 drop=0
+.param vddd=1.2 steady=0 light=0 change=0 tstep=1 modes=0 tmode=1
+.param iavg=0 ipp=0 ilow={iavg-ipp/2} ihigh={iavg+ipp/2}
 
-* VDD rises before VDDD, and the bias reference with VDD
-VDD VDD 0 pwl(0 0 1u {vdd})
-VDDD VDDD 0 pwl(0 0 1u 0 2u {vddd})
-VRST RST_S 0 pwl(0 0 2u 0 2.1u 0 20u 0 20.1u {vddd})
+* VDD rises before VDDD and RST_N is released at 20 us, unless the run starts steady
+VDD VDD 0 pwl(0 {steady*vdd} 1u {vdd})
+VDDD VDDD 0 pwl(0 {steady*vddd} 1u {steady*vddd} 2u {vddd})
+VRST RST_S 0 pwl(0 {steady*vddd} 20u {steady*vddd} 20.0001u {vddd})
 
-* light: on from power-up, stepped up at 60 us, or dropped at 60 us
-IPD 0 PDK pwl(0 {light*500u} 60u {light*500u} 60.1u {(light+step-drop)*500u})
+* light from the start, changed by change times 500 uA at tstep
+IPD 0 PDK pwl(0 {light*500u} {tstep} {light*500u} {tstep+1n} {(light+change)*500u})
 
-* mode changes after the loop has settled: low range, injector on, units, back
-VLO LO_S 0 pwl(0 0 30u 0 30.1n 0 30.1u {vddd} 40u {vddd} 40.1u 0)
-VINJ INJ_S 0 pwl(0 0 32u 0 32.1u {vddd} 38u {vddd} 38.1u 0)
-VU1 U1_S 0 pwl(0 0 33u 0 33.1u {vddd} 35u {vddd} 35.1u 0)
-VU2 U2_S 0 pwl(0 0 34u 0 34.1u {vddd} 36u {vddd} 36.1u 0)
+* from tmode: low range, injector on, each unit in and out, injector off, high range
+VLO LO_S 0 pwl(0 0 {tmode} 0 {tmode+0.1n} {modes*vddd} {tmode+20u} {modes*vddd} {tmode+20.0001u} 0)
+VINJ INJ_S 0 pwl(0 0 {tmode+4u} 0 {tmode+4.0001u} {modes*vddd} {tmode+16u} {modes*vddd} {tmode+16.0001u} 0)
+VU1 U1_S 0 pwl(0 0 {tmode+6u} 0 {tmode+6.0001u} {modes*vddd} {tmode+10u} {modes*vddd} {tmode+10.0001u} 0)
+VU2 U2_S 0 pwl(0 0 {tmode+8u} 0 {tmode+8.0001u} {modes*vddd} {tmode+12u} {modes*vddd} {tmode+12.0001u} 0)
 
 .control
 set num_threads=1
+save xafe.xtop.xcore.xstage.x1 xafe.xtop.xcore.xstage.x2 xafe.ef xafe.efr xafe.xtop.xcore.xrep.x1 xafe.xtop.xcore.xrep.x2
+save xafe.xtop.xpost.xa xafe.xtop.xpost.ea xafe.xtop.xpost.xb xafe.xtop.xpost.eb xafe.xtop.xcore.q1ref
+save xafe.xtop.xinj.raillow xafe.xtop.xinj.dump xafe.xtop.xcore.xstage.g2 xafe.xtop.b2 vdd xafe.xtop.lo
+
+* power-up without and with 500 uA of light; mode changes and a 0 to 500 uA step; a 500 to 0 uA step;
+* 600 uA peak-to-peak data on 300 uA
+* Power-up runs take 5 ns steps, because an npn13G2 under 500 uA of light stalls at 20 ns.
+let run = 0
+while run < 5
+  let from = 0
+  if run = 0
+    tran 5n 100u 0 5n
+    let from = 30u
+  end
+  if run = 1
+    alterparam light=1
+    reset
+    tran 5n 200u 0 5n
+    let from = 30u
+  end
+  if run = 2
+    alterparam steady=1
+    alterparam light=0
+    alterparam modes=1
+    alterparam tmode=2u
+    alterparam change=1
+    alterparam tstep=30u
+    reset
+    tran 20n 250u 0 20n
+  end
+  if run = 3
+    alterparam light=1
+    alterparam modes=0
+    alterparam tmode=1
+    alterparam change=-1
+    alterparam tstep=2u
+    reset
+    tran 20n 250u 0 20n
+  end
+  if run = 4
+    alterparam light=0
+    alterparam change=0
+    alterparam tstep=1
+    alterparam iavg=300u
+    alterparam ipp=600u
+    reset
+    tran 10p 135n 0 10p
+  end
+
+  meas tran vce_q1 max v(xafe.xtop.xcore.xstage.x1)
+  let vce_q2_wave = v(xafe.xtop.xcore.xstage.x2) - v(xafe.ef)
+  meas tran vce_q2 max vce_q2_wave
+  meas tran vce_r1 max v(xafe.xtop.xcore.xrep.x1)
+  let vce_r2_wave = v(xafe.xtop.xcore.xrep.x2) - v(xafe.efr)
+  meas tran vce_r2 max vce_r2_wave
+  let vce_pa_wave = v(xafe.xtop.xpost.xa) - v(xafe.xtop.xpost.ea)
+  meas tran vce_pa max vce_pa_wave
+  let vce_pb_wave = v(xafe.xtop.xpost.xb) - v(xafe.xtop.xpost.eb)
+  meas tran vce_pb max vce_pb_wave
+  meas tran vce_ref max v(xafe.xtop.xcore.q1ref)
+  meas tran vce_rail max v(xafe.xtop.xinj.raillow)
+  meas tran vce_dump max v(xafe.xtop.xinj.dump)
+  let vce_max_v = vce_q1
+  if vce_q2 > vce_max_v
+    let vce_max_v = vce_q2
+  end
+  if vce_r1 > vce_max_v
+    let vce_max_v = vce_r1
+  end
+  if vce_r2 > vce_max_v
+    let vce_max_v = vce_r2
+  end
+  if vce_pa > vce_max_v
+    let vce_max_v = vce_pa
+  end
+  if vce_pb > vce_max_v
+    let vce_max_v = vce_pb
+  end
+  if vce_ref > vce_max_v
+    let vce_max_v = vce_ref
+  end
+  if vce_rail > vce_max_v
+    let vce_max_v = vce_rail
+  end
+  if vce_dump > vce_max_v
+    let vce_max_v = vce_dump
+  end
+  print vce_max_v
+
+  * least collector-base voltage of the follower and the pair, and the cascode feed's headroom, once biased
+  let vcb_q2_min_wave = v(xafe.xtop.xcore.xstage.x2) - v(xafe.xtop.b2)
+  meas tran vcb_q2_min min vcb_q2_min_wave from=$&from
+  let vcb_pair_min_wave = v(xafe.xtop.xpost.xa) - v(xafe.xtop.b2)
+  meas tran vcb_pair_min min vcb_pair_min_wave from=$&from
+  let vsd_feed_min_wave = v(vdd) - v(xafe.xtop.xcore.xstage.g2)
+  meas tran vsd_feed_min min vsd_feed_min_wave from=$&from
+  meas tran vgs_max_v max v(xafe.xtop.lo)
+  let run = run + 1
+end
+.endc
+.end

@@ -6,12 +6,18 @@ import numpy as np
 from horlux.records import RecordError, print_figure, read_wrdata, signoff_dir
 
 
-def bits_from_current(time, current, bit_period, start):
-    """Bit values at the centre of each bit of the photocurrent record, 1 above the mid level."""
+def bits_from_current(time, current, bit_period, start, stop=None):
+    """Bit values at the centre of each bit of the photocurrent record, 1 above the mid level.
+
+    Bits that begin at or after stop are left out.
+    """
     low, high = float(np.min(current)), float(np.max(current))
     if high - low <= 0:
         raise RecordError("photocurrent record holds no data")
-    count = int((time[-1] - start) / bit_period)
+    end = time[-1] if stop is None else min(time[-1], stop)
+    if end <= start:
+        raise RecordError("the stop time lies before the first bit")
+    count = int(round((end - start) / bit_period, 6))
     centres = start + (np.arange(count) + 0.5) * bit_period
     return (np.interp(centres, time, current) > 0.5 * (low + high)).astype(int)
 
@@ -63,6 +69,7 @@ def main(argv=None):
     parser.add_argument("--bit-period", type=float, default=1e-9)
     parser.add_argument("--start", type=float, default=0.0, help="start of the first bit in the photocurrent")
     parser.add_argument("--skip", type=float, default=0.0, help="leave out bits before this time")
+    parser.add_argument("--stop", type=float, help="leave out bits from this time on")
     parser.add_argument("--name", default="eye_mv")
     parser.add_argument("--file", default="eye.txt")
     parser.add_argument("--dir")
@@ -70,7 +77,7 @@ def main(argv=None):
     try:
         folder = signoff_dir(args.dir)
         time, (voltage, current) = read_wrdata(folder / args.file, 2)
-        bits = bits_from_current(time, current, args.bit_period, args.start)
+        bits = bits_from_current(time, current, args.bit_period, args.start, args.stop)
         least, _ = eye_opening(time, voltage, bits, args.bit_period, args.start, args.skip)
         print_figure(args.name, least * 1e3)
     except RecordError as error:

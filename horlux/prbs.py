@@ -1,8 +1,10 @@
-"""Writes the PRBS7 photocurrent sources that the link and system benches include.
+"""Writes the PRBS7 photocurrent sources that the link, vce and system benches include.
 
 python3 -m horlux.prbs > benches/prbs7.spice
+python3 -m horlux.prbs --start 150e-6 150.4e-6 > benches/prbs7_system.spice
 """
 
+import argparse
 import sys
 
 
@@ -15,29 +17,34 @@ def prbs7(count=127, seed=0x7F):
     return bits
 
 
-def pwl(bits, period, edge, low, high, start, before):
-    points = [(0, before), (start - edge, before)]
-    level = before
-    for index, bit in enumerate(bits):
-        wanted = high if bit else low
-        moment = start + index * period
-        if wanted != level:
-            if moment - edge > points[-1][0]:
-                points.append((moment - edge, level))
-            points.append((moment, wanted))
-            level = wanted
+def pwl(bits, period, edge, low, high, starts, between):
+    """Points of a PWL that holds between, then plays the bits at each start, returning to between after each."""
+    points = [(0.0, between)]
+    level = between
+    for start in starts:
+        for index, bit in enumerate(bits + [None]):
+            wanted = between if bit is None else high if bit else low
+            moment = start + index * period
+            if wanted != level:
+                if moment - edge > points[-1][0]:
+                    points.append((moment - edge, level))
+                points.append((moment, wanted))
+                level = wanted
     return " ".join(f"{time * 1e12:.0f}p {value}" for time, value in points)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m horlux.prbs")
+    parser.add_argument("--start", type=float, nargs="+", default=[2e-9], help="first bit of each burst, s")
+    args = parser.parse_args(argv)
     bits = prbs7()
-    start = 2e-9
+    times = ", ".join(f"{start * 1e6:g} us" for start in args.start)
     lines = [
-        "* Written by python3 -m horlux.prbs: one PRBS7 period at 1 Gb/s with 50 ps edges, the first bit at 2 ns.",
-        "* IPD holds iavg for the operating point, then drives the photodiode between ilow and ihigh.",
+        f"* Written by python3 -m horlux.prbs: PRBS7 bursts of 127 bits at 1 Gb/s with 50 ps edges, first bits at {times}.",
+        "* IDATA holds iavg for the operating point and between bursts, and drives the photodiode between ilow and ihigh.",
         "* VPATTERN gives the same bits in volts for the eye.",
-        "IPD 0 PDK pwl(" + pwl(bits, 1e-9, 50e-12, "{ilow}", "{ihigh}", start, "{iavg}") + ")",
-        "VPATTERN PATTERN 0 pwl(" + pwl(bits, 1e-9, 50e-12, "0", "1", start, "0.5") + ")",
+        "IDATA 0 PDK pwl(" + pwl(bits, 1e-9, 50e-12, "{ilow}", "{ihigh}", args.start, "{iavg}") + ")",
+        "VPATTERN PATTERN 0 pwl(" + pwl(bits, 1e-9, 50e-12, "0", "1", args.start, "0.5") + ")",
         "RPATTERN PATTERN 0 1meg",
     ]
     sys.stdout.write("\n".join(lines) + "\n")

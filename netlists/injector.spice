@@ -28,6 +28,7 @@ XG2BN2 unit2b onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1            $ nor
 
 * reference diode and power-down
 XSR IB_INJ onb pbias VDD sg13_hv_pmos w=4u l=0.5u ng=1        $ opens the reference path when off
+XSB IB_INJ INJ_ON VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1        $ takes the bias current from VDD when off, so the bias output never starves
 XMPD pbias pbias VDD VDD sg13_hv_pmos w=25u l=8u ng=4          $ reference diode, two 10 uA cells of 12.5u/8u
 XSP pbias INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1         $ parks every mirror gate at VDD when off
 
@@ -101,6 +102,10 @@ XKCD cascref INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1      $ cascode refer
 XKCE railsource INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1   $ ladder source at VDD
 XKCF dumpfeedA INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1    $ dump feed at VDD
 XKCG dumpfeedB INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1    $ dump feed at VDD
+XKCH u1feedA INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ unit feeds at VDD
+XKCI u1feedB INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ unit feeds at VDD
+XKCJ u2feedA INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ unit feeds at VDD
+XKCK u2feedB INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ unit feeds at VDD
 XKDA dump onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1            $ dump node at VSS
 XKDB raillow onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1         $ low rail at VSS
 XKDC railhigh onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1        $ high rail at VSS

@@ -22,4 +22,5 @@ XMP0 VBP VBP VDD VDD sg13_hv_pmos w=8u l=1u       $ PMOS diode
 XMPG G VBP VDD VDD sg13_hv_pmos w=8u l=1u         $ 20 uA into the cascode reference
 XMDG G G S VSS sg13_hv_nmos w=0.8u l=0.45u        $ same current density as the cascodes
 XRSG S T VSS rppd w=0.5u l=57u                    $ 30 kOhm holds the collectors 0.6 V above the tail
+XCG G T cap_cmim w=18u l=18u                      $ 0.5 pF, the gate follows a fast fall of the tail
 .ends postamp

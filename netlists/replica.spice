@@ -20,6 +20,7 @@ XMS2 EFR VBN VSS VSS sg13_hv_nmos w=100u l=1u ng=10  $ 0.5 mA sink
 XMP2 G2 VBP VDD VDD sg13_hv_pmos w=8u l=1u        $ 20 uA feed
 XMD2 G2 G2 S2 VSS sg13_hv_nmos w=0.8u l=0.45u     $ same current density as XMC2
 XRS2 S2 EFR VSS rppd w=0.5u l=47u                 $ 25 kOhm, as in the main stage
+XCG2 G2 EFR cap_cmim w=12.7u l=12.7u              $ 0.25 pF, half of the main one
 
 * feedback legs at twice the resistance
 XRF1A EFRL RF1 VSS rppd w=1u l=9.45u              $ two main R_F1 units in series

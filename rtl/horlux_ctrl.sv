@@ -27,6 +27,10 @@ module horlux_ctrl (
     logic       start;
     logic       level1_next;
     logic       level2_next;
+    logic       inj_on_q;
+    logic       unit1_q;
+    logic       unit2_q;
+    logic       test_mark_q;
 
     // The test_en synchroniser resets high, so that a test starts only on a
     // rising edge seen after reset and never because test_en was held high
@@ -52,34 +56,40 @@ module horlux_ctrl (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            running   <= 1'b0;
-            count     <= '0;
-            range_q   <= 1'b0;
-            inj_on    <= 1'b0;
-            unit1     <= 1'b0;
-            unit2     <= 1'b0;
-            test_mark <= 1'b0;
+            running     <= 1'b0;
+            count       <= '0;
+            range_q     <= 1'b0;
+            inj_on_q    <= 1'b0;
+            unit1_q     <= 1'b0;
+            unit2_q     <= 1'b0;
+            test_mark_q <= 1'b0;
         end else if (running) begin
             if (!test_en_sync[1] || count == LAST_COUNT) begin
-                running   <= 1'b0;
-                inj_on    <= 1'b0;
-                unit1     <= 1'b0;
-                unit2     <= 1'b0;
-                test_mark <= 1'b0;
+                running     <= 1'b0;
+                inj_on_q    <= 1'b0;
+                unit1_q     <= 1'b0;
+                unit2_q     <= 1'b0;
+                test_mark_q <= 1'b0;
             end else begin
-                count     <= count_next;
-                unit1     <= level1_next;
-                unit2     <= level2_next;
-                test_mark <= level1_next;
+                count       <= count_next;
+                unit1_q     <= level1_next;
+                unit2_q     <= level2_next;
+                test_mark_q <= level1_next;
             end
         end else begin
-            range_q <= range_sync[1];
+            range_q     <= range_sync[1];
             if (start) begin
-                running <= 1'b1;
-                count   <= '0;
-                inj_on  <= 1'b1;
+                running     <= 1'b1;
+                count       <= '0;
+                inj_on_q    <= 1'b1;
             end
         end
     end
+
+    // A falling test_en clears the injector at once, without waiting for its synchroniser.
+    assign inj_on    = inj_on_q && test_en;
+    assign unit1     = unit1_q && test_en;
+    assign unit2     = unit2_q && test_en;
+    assign test_mark = test_mark_q && test_en;
 
 endmodule

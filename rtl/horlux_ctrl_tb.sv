@@ -95,9 +95,9 @@ module horlux_ctrl_tb;
         cycle++;
         if (checking) begin
             kind = model_step_kind();
-            check(inj_on === model_running, "inj_on differs from the model");
-            check(unit1 === (kind == 1 || kind == 3), "unit1 differs from the model");
-            check(unit2 === (kind == 3), "unit2 differs from the model");
+            check(inj_on === (model_running && test_en), "inj_on differs from the model");
+            check(unit1 === ((kind == 1 || kind == 3) && test_en), "unit1 differs from the model");
+            check(unit2 === (kind == 3 && test_en), "unit2 differs from the model");
             check(test_mark === unit1, "test_mark differs from unit1");
             check(range_q === model_range, "range_q differs from the model");
             check(!(unit1 || unit2) || inj_on, "unit on with the injector off");
@@ -183,8 +183,7 @@ module horlux_ctrl_tb;
         test_en = 1'b1;
         clocks(phase_offset[phase]);
         test_en = 1'b0;
-        clocks(3);
-        expect_idle({"3 clocks after test_en fell in ", phase_name[phase]});
+        #1 expect_idle({"1 ns after test_en fell in ", phase_name[phase]});
         clocks(20);
         expect_idle({"after abort in ", phase_name[phase]});
     endtask
@@ -264,13 +263,13 @@ module horlux_ctrl_tb;
         test_en = 1'b0;
         clocks(5);
 
-        // clock stopped: reset still clears, a drop acts once the clock runs
+        // clock stopped: a drop of test_en and a reset both clear at once
         test_en = 1'b1;
         clocks(360);
         clock_running = 1'b0;
         #100 test_en = 1'b0;
         #100;
-        check(unit2 === 1'b1, "level 2 changed with no clock");
+        check({inj_on, unit1, unit2, test_mark} === 4'b0, "a drop of test_en did not clear with the clock stopped");
         rst_n = 1'b0;
         #1;
         check({range_q, inj_on, unit1, unit2, test_mark} === 5'b0, "reset with the clock stopped");

@@ -115,3 +115,19 @@ def test_command_line(tmp_path):
     (tmp_path / "eye.txt").write_text("0 0 0\n1 x 1\n")
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
+
+
+def test_stop_leaves_out_later_bits():
+    bits = prbs7(127)
+    heights = np.full(bits.size, 0.040)
+    heights[100] = 0.005
+    time, voltage = half_sine_record(bits, heights)
+    current = 20e-6 + 10e-6 * (2 * np.interp(time, (np.arange(bits.size) + 0.5) * BIT, bits) - 1)
+    early = eye.bits_from_current(time, current, BIT, 0.0, stop=90 * BIT)
+    assert early.size == 90
+    assert np.array_equal(early, bits[:90])
+    assert eye.eye_opening(time, voltage, early, BIT, 0.0)[0] == pytest.approx(0.040, rel=0.002)
+    every = eye.bits_from_current(time, current, BIT, 0.0)
+    assert eye.eye_opening(time, voltage, every[:bits.size], BIT, 0.0)[0] == pytest.approx(0.005, rel=0.01)
+    with pytest.raises(RecordError, match="stop"):
+        eye.bits_from_current(time, current, BIT, 50 * BIT, stop=40 * BIT)

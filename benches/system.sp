@@ -1,0 +1,40 @@
+Horlux power-up, data in both ranges, a range change and the test sequence through the controller
+.include ../netlists/horlux_afe.spice
+.include ../netlists/controller.spice
+.include prbs7_system.spice
+XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
+XCTRL VDDD 0 CLK RST_N RANGE_LO TEST_EN LO_D INJ_ON_D UNIT1_D UNIT2_D TEST_MARK controller
+.param vddd=1.2 iavg=150u ipp=300u ilow={iavg-ipp/2} ihigh={iavg+ipp/2}
+
+* photodiode, next stage and bias reference
+CPD PDK 0 300f
+RPD PDK IN 50
+CLP OUTP 0 150f
+CLN OUTN 0 150f
+IBIAS VDD IBIAS 20u
+CMARK TEST_MARK 0 50f
+
+* VDD first, then VDDD; reset released at 20 us; the clock starts at 140 us, after the loop has settled
+VDD VDD 0 pwl(0 0 1u {vdd})
+VDDD VDDD 0 pwl(0 0 1u 0 2u {vddd})
+VRST RST_S 0 pwl(0 0 20u 0 20.0001u {vddd})
+RRST RST_S RST_N 1k
+VCLK CLK_S 0 pulse(0 {vddd} 140u 100p 100p 4.9n 10n)
+RCLK CLK_S CLK 50
+
+* high-range burst at 150 us, low range requested at 150.2 us, low-range burst at 150.4 us, test from 150.6 us
+VRANGE RANGE_S 0 pwl(0 0 150.2u 0 150.2001u {vddd})
+RRANGE RANGE_S RANGE_LO 1k
+VTEST TEST_S 0 pwl(0 0 150.6u 0 150.6001u {vddd})
+RTEST TEST_S TEST_EN 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+save outp outn pattern test_mark lo_d inj_on_d
+tran 1n 158.6u 0 2n
+wrdata eye.txt v(outp,outn) v(pattern)
+meas tran mark_pulses_high when v(test_mark)=0.6 rise=8
+meas tran range_lo_at when v(lo_d)=0.6 rise=1
+.endc
+.end
