@@ -102,6 +102,7 @@ XKCD cascref INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1      $ cascode refer
 XKCE railsource INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1   $ ladder source at VDD
 XKCF dumpfeedA INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1    $ dump feed at VDD
 XKCG dumpfeedB INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1    $ dump feed at VDD
+XKCL casclow INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ low-range cascode gate at VDD
 XKCH u1feedA INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ unit feeds at VDD
 XKCI u1feedB INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ unit feeds at VDD
 XKCJ u2feedA INJ_ON VDD VDD sg13_hv_pmos w=0.5u l=0.5u ng=1     $ unit feeds at VDD
