@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn pattern
-tran 10p 129n 0 20p
+tran 10p 131n 0 10p
 linearize
 wrdata eye.txt v(outp,outn) v(pattern)
 .endc

@@ -11,8 +11,8 @@ VDD VDD 0 pwl(0 {steady*vdd} 1u {vdd})
 VDDD VDDD 0 pwl(0 {steady*vddd} 1u {steady*vddd} 2u {vddd})
 VRST RST_S 0 pwl(0 {steady*vddd} 20u {steady*vddd} 20.0001u {vddd})
 
-* light from the start, changed by change times 500 uA at tstep
-IPD 0 PDK pwl(0 {light*500u} {tstep} {light*500u} {tstep+1n} {(light+change)*500u})
+* light rising with VDD, or steady, changed by change times 500 uA at tstep
+IPD 0 PDK pwl(0 {steady*light*500u} 1u {light*500u} {tstep} {light*500u} {tstep+1n} {(light+change)*500u})
 
 * from tmode: low range, injector on, each unit in and out, injector off, high range
 VLO LO_S 0 pwl(0 0 {tmode} 0 {tmode+0.1n} {modes*vddd} {tmode+20u} {modes*vddd} {tmode+20.0001u} 0)

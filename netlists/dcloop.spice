@@ -2,9 +2,9 @@
 
 * bias from IB_DC
 XMB0 IB_DC IB_DC VSS VSS sg13_hv_nmos w=8u l=4u ng=4           $ bias diode, 4 units of 2u/4u at 5 uA
-XMSR SINKR IB_DC VSS VSS sg13_hv_nmos w=8u l=4u ng=4           $ replica standing sink 20 uA, same units as the diode
+XMSR SINKR IB_DC VSS VSS sg13_hv_nmos w=12u l=4u ng=6          $ replica standing sink 30 uA, same units as the diode
 XMBP pbias IB_DC VSS VSS sg13_hv_nmos w=2u l=4u ng=1           $ 5 uA into the pmos bias diode
-XMBV preset IB_DC VSS VSS sg13_hv_nmos w=2u l=4u ng=1          $ 5 uA into the preset replica
+XMBV preset IB_DC VSS VSS sg13_hv_nmos w=3u l=4u ng=1          $ 7.5 uA into the preset replica
 XMPB pbias pbias VDD VDD sg13_hv_pmos w=20u l=4u ng=10         $ pmos bias diode, 10 units of 2u/4u at 0.5 uA
 
 * sense divider and filter
@@ -56,9 +56,9 @@ XMS SINK sinkgate VSS VSS sg13_hv_nmos w=40u l=0.5u ng=16      $ main sink, 16 f
 
 * preset references
 XMPXR presettop presettop VDD VDD sg13_hv_pmos w=80u l=1u ng=8 $ twice XMPX at twice the current
-XRVR presettop preset VSS rppd w=1u l=81u b=0                  $ half the converter resistor, holds the 40 uA sink level
+XRVR presettop preset VSS rppd w=1u l=81u b=0                  $ half the converter resistor, holds the 60 uA sink level
 XM6R secondreference secondreference VSS VSS sg13_hv_nmos w=10u l=1u ng=1   $ copy of XM6 at its standing current
-XM7R secondreference pbias VDD VDD sg13_hv_pmos w=20u l=4u ng=10   $ 5 uA, XM7 plus the standing converter current
+XM7R secondreference pbias VDD VDD sg13_hv_pmos w=25u l=4u ng=10   $ 6.25 uA, XM7 plus the standing converter current
 
 * preset switches
 XIP reset RSTN VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1           $ reset inverter

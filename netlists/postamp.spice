@@ -1,8 +1,10 @@
 .subckt postamp VDD VSS INP INN OUTP OUTN IB_POST
 
 * degenerated pair
-XQA XA INP EA VSS npn13G2 Nx=1                    $ 0.5 mA a side
-XQB XB INN EB VSS npn13G2 Nx=1                    $ matched to XQA
+XQA1 XA INP EA VSS npn13G2 Nx=1                   $ 0.5 mA a side in two devices, which halves the pair's offset power
+XQA2 XA INP EA VSS npn13G2 Nx=1                   $ one of two
+XQB1 XB INN EB VSS npn13G2 Nx=1                   $ matched to XQA1
+XQB2 XB INN EB VSS npn13G2 Nx=1                   $ one of two
 XREA EA T VSS rppd w=2u l=1.8u                    $ 268 Ohm, gain of 1.25 and 125 mV of linear input
 XREB EB T VSS rppd w=2u l=1.8u                    $ matched to XREA
 XMT T IB_POST VSS VSS sg13_hv_nmos w=200u l=1u ng=20  $ 1 mA tail, 50 times the diode
@@ -10,8 +12,8 @@ XMT T IB_POST VSS VSS sg13_hv_nmos w=200u l=1u ng=20  $ 1 mA tail, 50 times the 
 * cascodes and loads
 XMCA OUTP G XA VSS sg13_hv_nmos w=20u l=0.45u ng=4  $ 25 uA/um, as the reference diode
 XMCB OUTN G XB VSS sg13_hv_nmos w=20u l=0.45u ng=4  $ matched to XMCA
-XRLP VDD OUTP VSS rppd w=2u l=3.27u               $ 455 Ohm sets the gain of 1.25, pole near 2 GHz with 150 fF
-XRLN VDD OUTN VSS rppd w=2u l=3.27u               $ matched to XRLP
+XRLP VDD OUTP VSS rppd w=2u l=3.14u               $ 439 Ohm sets the gain of 1.25, pole near 2 GHz with 150 fF
+XRLN VDD OUTN VSS rppd w=2u l=3.14u               $ matched to XRLP
 XMBA XA IB_POST VSS VSS sg13_hv_nmos w=2u l=1u    $ 10 uA bleed so a cut-off side cannot float
 XMBB XB IB_POST VSS VSS sg13_hv_nmos w=2u l=1u    $ matched to XMBA
 
