@@ -10,7 +10,7 @@ include rtl/rules.mk
 link: ctrl-rtl
 	signoff sim signoff/horlux.toml link --corner tt
 
-test: ctrl-rtl
+test: ctrl-rtl ctrl-test
 	python3 -m pytest -q tests
 
 signoff: ctrl-rtl
@@ -22,6 +22,9 @@ check: test signoff
 
 benches/prbs7.spice: horlux/prbs.py
 	python3 -m horlux.prbs > $@
+
+benches/prbs7_system.spice: horlux/prbs.py
+	python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 1e-6 > $@
 
 clean:
 	rm -rf build

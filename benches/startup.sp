@@ -4,11 +4,12 @@ Horlux start-up from the supply ramp with the controller held in reset
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 .param iavg=0 vddd=1.2
 
-* VDD first, with the light, then VDDD; RST_N follows VDDD and is released at 20 us, with no clock
+* VDD first, then the light and VDDD; RST_N follows VDDD and is released at 20 us, with no clock.
+* The light waits for VDD, because with light at half the supply the transient stops on a time step too small.
 VDD VDD 0 pwl(0 0 1u {vdd})
 VDDD VDDD 0 pwl(0 0 1u 0 2u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.1u {vddd})
-IPD 0 PDK pwl(0 0 1u {iavg})
+IPD 0 PDK pwl(0 0 1u 0 2u {iavg})
 VLO LO_S 0 0
 VINJ INJ_S 0 0
 VU1 U1_S 0 0

@@ -14,25 +14,25 @@ CLN OUTN 0 150f
 IBIAS VDD IBIAS 20u
 CMARK TEST_MARK 0 50f
 
-* VDD first, then VDDD; reset released at 20 us; the clock starts at 140 us, after the loop has settled
+* VDD first, with the light, then VDDD; reset released at 20 us; the clock starts at 115 us, after the loop has settled
 VDD VDD 0 pwl(0 0 1u {vdd})
 VDDD VDDD 0 pwl(0 0 1u 0 2u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.0001u {vddd})
 RRST RST_S RST_N 1k
-VCLK CLK_S 0 pulse(0 {vddd} 140u 100p 100p 4.9n 10n)
+VCLK CLK_S 0 pulse(0 {vddd} 115u 100p 100p 4.9n 10n)
 RCLK CLK_S CLK 50
 
-* high-range burst at 150 us, low range requested at 150.2 us, low-range burst at 150.4 us, test from 150.6 us
-VRANGE RANGE_S 0 pwl(0 0 150.2u 0 150.2001u {vddd})
+* high-range burst at 120 us, low range requested at 120.2 us, low-range burst at 120.4 us, test from 120.6 us
+VRANGE RANGE_S 0 pwl(0 0 120.2u 0 120.2001u {vddd})
 RRANGE RANGE_S RANGE_LO 1k
-VTEST TEST_S 0 pwl(0 0 150.6u 0 150.6001u {vddd})
+VTEST TEST_S 0 pwl(0 0 120.6u 0 120.6001u {vddd})
 RTEST TEST_S TEST_EN 1k
 
 .control
 set num_threads=1
 set wr_singlescale
 save outp outn pattern test_mark lo_d inj_on_d
-tran 1n 158.6u 0 2n
+tran 1n 128.6u 0 10n
 wrdata eye.txt v(outp,outn) v(pattern)
 meas tran mark_pulses_high when v(test_mark)=0.6 rise=8
 meas tran range_lo_at when v(lo_d)=0.6 rise=1

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from horlux.records import RecordError, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
 
 
 def bits_from_current(time, current, bit_period, start, stop=None):
@@ -30,15 +30,8 @@ def eye_opening(time, voltage, bits, bit_period, start, skip=0.0, latency=(0.0, 
     of sign(bit) * v wins. Bits before skip are left out. Returns
     (least value, delay).
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
+    time, voltage = checked_record(time, voltage)
     bits = np.asarray(bits)
-    if time.size < 16 or time.shape != voltage.shape:
-        raise RecordError("record too short or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise RecordError("record holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError("record time does not rise monotonically")
     if bits.size == 0 or not np.all((bits == 0) | (bits == 1)):
         raise RecordError("bit pattern is empty or not made of 0 and 1")
     sign = 2 * bits - 1

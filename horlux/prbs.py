@@ -1,7 +1,7 @@
 """Writes the PRBS7 photocurrent sources that the link, vce and system benches include.
 
 python3 -m horlux.prbs > benches/prbs7.spice
-python3 -m horlux.prbs --start 150e-6 150.4e-6 > benches/prbs7_system.spice
+python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 1e-6 > benches/prbs7_system.spice
 """
 
 import argparse
@@ -17,9 +17,12 @@ def prbs7(count=127, seed=0x7F):
     return bits
 
 
-def pwl(bits, period, edge, low, high, starts, between):
-    """Points of a PWL that holds between, then plays the bits at each start, returning to between after each."""
-    points = [(0.0, between)]
+def pwl(bits, period, edge, low, high, starts, between, ramp=0.0):
+    """Points of a PWL that holds between, then plays the bits at each start, returning to between after each.
+
+    With a ramp the PWL rises from 0 to between over that time first.
+    """
+    points = [(0.0, "0"), (ramp, between)] if ramp else [(0.0, between)]
     level = between
     for start in starts:
         for index, bit in enumerate(bits + [None]):
@@ -36,14 +39,17 @@ def pwl(bits, period, edge, low, high, starts, between):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m horlux.prbs")
     parser.add_argument("--start", type=float, nargs="+", default=[2e-9], help="first bit of each burst, s")
+    parser.add_argument("--ramp", type=float, default=0.0, help="rise time of the light from 0 at the start, s")
     args = parser.parse_args(argv)
     bits = prbs7()
     times = ", ".join(f"{start * 1e6:g} us" for start in args.start)
     lines = [
         f"* Written by python3 -m horlux.prbs: PRBS7 bursts of 127 bits at 1 Gb/s with 50 ps edges, first bits at {times}.",
-        "* IDATA holds iavg for the operating point and between bursts, and drives the photodiode between ilow and ihigh.",
+        "* IDATA holds iavg for the operating point and between bursts, and drives the photodiode between ilow and ihigh."
+        if not args.ramp else
+        f"* IDATA rises from 0 to iavg in {args.ramp * 1e6:g} us, holds it between bursts, and drives the photodiode between ilow and ihigh.",
         "* VPATTERN gives the same bits in volts for the eye.",
-        "IDATA 0 PDK pwl(" + pwl(bits, 1e-9, 50e-12, "{ilow}", "{ihigh}", args.start, "{iavg}") + ")",
+        "IDATA 0 PDK pwl(" + pwl(bits, 1e-9, 50e-12, "{ilow}", "{ihigh}", args.start, "{iavg}", args.ramp) + ")",
         "VPATTERN PATTERN 0 pwl(" + pwl(bits, 1e-9, 50e-12, "0", "1", args.start, "0.5") + ")",
         "RPATTERN PATTERN 0 1meg",
     ]

@@ -61,6 +61,19 @@ def read_wrdata(path, vectors):
     return time, columns
 
 
+def checked_record(time, voltage):
+    """The record as float arrays, refused if it is short, ragged, not finite or not rising in time."""
+    time = np.asarray(time, dtype=float)
+    voltage = np.asarray(voltage, dtype=float)
+    if time.size < 16 or time.shape != voltage.shape:
+        raise RecordError("record too short or its columns differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
+        raise RecordError("record holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise RecordError("record time does not rise monotonically")
+    return time, voltage
+
+
 def _is_number(text):
     try:
         return math.isfinite(float(text))

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from horlux.records import RecordError, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
 
 
 def settling_time(time, voltage, band, tail=0.05):
@@ -12,10 +12,7 @@ def settling_time(time, voltage, band, tail=0.05):
     The final value is the mean of the last tail of the record, which must itself
     stay within a tenth of the band, or the record is too short to show settling.
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.size < 16 or time.shape != voltage.shape:
-        raise RecordError("record too short or its columns differ in length")
+    time, voltage = checked_record(time, voltage)
     if band <= 0:
         raise RecordError("the band must be positive")
     last = time >= time[-1] - tail * (time[-1] - time[0])

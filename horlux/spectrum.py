@@ -5,7 +5,7 @@ import sys
 import numpy as np
 from scipy import interpolate
 
-from horlux.records import RecordError, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
 
 
 def harmonics(time, voltage, frequency, periods, count=5, points_per_period=256):
@@ -14,14 +14,7 @@ def harmonics(time, voltage, frequency, periods, count=5, points_per_period=256)
     The record is resampled by a cubic spline onto a grid of exactly `periods`
     periods, so the window is coherent and needs no taper.
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.size < 16 or time.shape != voltage.shape:
-        raise RecordError("record too short or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise RecordError("record holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError("record time does not rise monotonically")
+    time, voltage = checked_record(time, voltage)
     if periods < 1 or count < 2:
         raise ValueError("need one period or more and harmonics from 2")
     if points_per_period < 4 * count:

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from horlux.records import RecordError, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
 
 
 @dataclass
@@ -21,11 +21,14 @@ class Edge:
 
 @dataclass
 class Result:
+    """bandwidth is None where the window cannot resolve it, and bandwidth_problem then says why."""
+
     transimpedance: float
     bandwidth: float
     step_level1: float
     step_level2: float
     edges: int
+    bandwidth_problem: str = ""
 
 
 def schedule_edges(schedule):
@@ -96,14 +99,7 @@ def measure(time, voltage, edges, level1=None, level2=None, settle=None, width=N
     bandwidth is the -3 dB point of the transform of the differentiated step
     response, the mean response at level 2 less that at level 1 per ampere.
     """
-    time = np.asarray(time, dtype=float)
-    voltage = np.asarray(voltage, dtype=float)
-    if time.size < 16 or time.shape != voltage.shape:
-        raise RecordError("record too short or its columns differ in length")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(voltage))):
-        raise RecordError("record holds nan or inf")
-    if np.any(np.diff(time) <= 0):
-        raise RecordError("record time does not rise monotonically")
+    time, voltage = checked_record(time, voltage)
     if len(edges) < 4:
         raise RecordError(f"{len(edges)} edges; the tester needs four or more")
 
@@ -151,8 +147,10 @@ def measure(time, voltage, edges, level1=None, level2=None, settle=None, width=N
     length = min(len(r) for group in responses.values() for r in group)
     response = (np.mean([r[:length] for r in responses[level2]], axis=0)
                 - np.mean([r[:length] for r in responses[level1]], axis=0)) / (level2 - level1)
-    bandwidth = step_bandwidth(response, resolution, transimpedance)
-    return Result(transimpedance, bandwidth, step1, step2, len(edges))
+    try:
+        return Result(transimpedance, step_bandwidth(response, resolution, transimpedance), step1, step2, len(edges))
+    except RecordError as error:
+        return Result(transimpedance, None, step1, step2, len(edges), str(error))
 
 
 def step_bandwidth(response, resolution, final):
@@ -213,7 +211,10 @@ def main(argv=None):
         edges = mark_edges(time, mark, level1, level2, args.pulses or None)
         result = measure(time, voltage, edges, level1, level2, settle=args.settle, width=args.width)
         print_figure(f"z_{args.range}_ohm", result.transimpedance)
-        print_figure(f"bw_{args.range}_mhz", result.bandwidth / 1e6)
+        if result.bandwidth is None:
+            print(f"note: bw_{args.range}_mhz is not measured, because the {result.bandwidth_problem}")
+        else:
+            print_figure(f"bw_{args.range}_mhz", result.bandwidth / 1e6)
         if args.reference:
             reference = photodiode_reference(folder / args.reference)
             print_figure(f"err_{args.range}_pct", 100 * (result.transimpedance / reference - 1))

@@ -27,13 +27,11 @@ XG2BN1 unit2b UNIT2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1          $ nor
 XG2BN2 unit2b onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1            $ nor
 
 * reference diode and power-down
-XSR IB_INJ onb pbias VDD sg13_hv_pmos w=4u l=0.5u ng=1        $ opens the reference path when off
-XSB IB_INJ INJ_ON VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1        $ takes the bias current from VDD when off, so the bias output never starves
-XMPD pbias pbias VDD VDD sg13_hv_pmos w=25u l=8u ng=4          $ reference diode, two 10 uA cells of 12.5u/8u
-XSP pbias INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1         $ parks every mirror gate at VDD when off
+XSB IB_INJ INJ_ON VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1        $ parks the mirror gates at VDD when off and takes the bias current from VDD
+XMPD IB_INJ IB_INJ VDD VDD sg13_hv_pmos w=25u l=8u ng=4        $ reference diode, two 10 uA cells of 12.5u/8u
 
 * cascode reference
-XMBN nbias pbias VDD VDD sg13_hv_pmos w=3.125u l=8u ng=1       $ 2.5 uA into the nmos diode
+XMBN nbias IB_INJ VDD VDD sg13_hv_pmos w=3.125u l=8u ng=1       $ 2.5 uA into the nmos diode
 XMNB nbias nbias VSS VSS sg13_hv_nmos w=2u l=4u ng=1           $ nmos bias diode
 XMNC pcasc nbias VSS VSS sg13_hv_nmos w=2u l=4u ng=1           $ 2.5 uA through the cascode reference
 XMC1 cascref cascref VDD VDD sg13_hv_pmos w=3.125u l=8u ng=1   $ copy of the unit source at its density
@@ -43,7 +41,7 @@ XCC pcasc VSS cap_cmim w=20u l=20u                             $ 0.6 pF hold
 * reduced-swing rails
 * The steering gates swing between one V_BE and 0.6 V above it, so a switched gate moves
 * a quarter of the rail-to-rail charge into IN.
-XMRL railsource pbias VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2   $ 10 uA ladder current
+XMRL railsource IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2   $ 10 uA ladder current
 XMRC railhigh pcasc railsource railsource sg13_hv_pmos w=12.5u l=1u ng=2   $ ladder cascode
 XRR railhigh raillow VSS rppd w=1u l=231u b=0                  $ 60k, 0.6 V swing
 XQR raillow raillow VSS VSS npn13G2 Nx=1                       $ low rail at one V_BE, collector fed by the cascoded source
@@ -51,9 +49,9 @@ XCRH railhigh VSS cap_cmim w=36u l=36u                         $ 2 pF rail decou
 XCRL raillow VSS cap_cmim w=36u l=36u                          $ 2 pF rail decoupling
 
 * dump node
-XMDA dumpfeedA pbias VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2    $ standing feed, one high-range unit
+XMDA dumpfeedA IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2    $ standing feed, one high-range unit
 XMDAC dump pcasc dumpfeedA dumpfeedA sg13_hv_pmos w=12.5u l=1u ng=2   $ cascode
-XMDB dumpfeedB pbias VDD VDD sg13_hv_pmos w=50u l=8u ng=8      $ low-range extra 40 uA
+XMDB dumpfeedB IB_INJ VDD VDD sg13_hv_pmos w=50u l=8u ng=8      $ low-range extra 40 uA
 XMDBC dump casclow dumpfeedB dumpfeedB sg13_hv_pmos w=50u l=1u ng=8   $ cascode, off in the high range
 XQD dump dump VSS VSS npn13G2 Nx=2                             $ dump node at one V_BE
 XCD dump VSS cap_cmim w=36u l=36u                              $ 2 pF dump decoupling
@@ -63,9 +61,9 @@ XSLP casclow LO pcasc VSS sg13_hv_nmos w=2u l=0.5u ng=1       $ cascode gate to 
 XSLH casclow LO VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1          $ cascode gate to VDD in the high range
 
 * unit 1
-XU1A u1feedA pbias VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2 for 0.33 % matching
+XU1A u1feedA IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2 for 0.33 % matching
 XU1AC u1common pcasc u1feedA u1feedA sg13_hv_pmos w=12.5u l=1u ng=2   $ cascode for output resistance
-XU1B u1feedB pbias VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
+XU1B u1feedB IB_INJ VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
 XU1BC u1common casclow u1feedB u1feedB sg13_hv_pmos w=50u l=1u ng=8   $ cascode
 XU1I IN u1gatein u1common u1common sg13_hv_pmos w=16u l=0.45u ng=4     $ steering to IN
 XU1D dump u1gatedump u1common u1common sg13_hv_pmos w=16u l=0.45u ng=4 $ steering to dump
@@ -78,9 +76,9 @@ XU1PI u1gatein INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1         $ steering g
 XU1PD u1gatedump INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1       $ steering gates high while off
 
 * unit 2
-XU2A u2feedA pbias VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2 for 0.33 % matching
+XU2A u2feedA IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2 for 0.33 % matching
 XU2AC u2common pcasc u2feedA u2feedA sg13_hv_pmos w=12.5u l=1u ng=2   $ cascode for output resistance
-XU2B u2feedB pbias VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
+XU2B u2feedB IB_INJ VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
 XU2BC u2common casclow u2feedB u2feedB sg13_hv_pmos w=50u l=1u ng=8   $ cascode
 XU2I IN u2gatein u2common u2common sg13_hv_pmos w=16u l=0.45u ng=4     $ steering to IN
 XU2D dump u2gatedump u2common u2common sg13_hv_pmos w=16u l=0.45u ng=4 $ steering to dump

@@ -196,3 +196,14 @@ def test_error_figure_has_the_sign_of_the_test_mode_excess(tmp_path):
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.split("\n") if " = " in line)
     assert float(figures["err_high_pct"]) == pytest.approx(100 * (3200 / 3100 - 1), abs=0.05)
+
+
+def test_unresolved_bandwidth_is_said_and_the_transimpedance_kept(tmp_path):
+    schedule = sequence(10e-6, 20e-6)
+    time, voltage, mark = record(schedule, 3162.0, one_pole, 700e6)
+    edges = tester.mark_edges(time, mark, 10e-6, 20e-6, pulses=8)
+    result = tester.measure(time, voltage, edges, 10e-6, 20e-6, settle=1e-9, width=2e-9, guard=0.1e-9)
+    assert result.bandwidth is None
+    assert "3 dB" in result.bandwidth_problem
+    resolved = tester.measure(time, voltage, edges, 10e-6, 20e-6, settle=60e-9, width=120e-9, guard=5e-9)
+    assert resolved.bandwidth == pytest.approx(700e6, rel=0.03)

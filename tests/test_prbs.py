@@ -1,0 +1,28 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from horlux import prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_prbs7_has_its_period_and_balance():
+    bits = prbs.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert len({tuple(bits[k:k + 7]) for k in range(127)}) == 127
+
+
+def test_pwl_plays_each_bit_once_and_returns():
+    text = prbs.pwl([1, 0, 1], 1e-9, 50e-12, "low", "high", [2e-9], "mid")
+    times = [int(time) for time in re.findall(r"(\d+)p", text)]
+    assert times == sorted(times)
+    assert text == "0p mid 1950p mid 2000p high 2950p high 3000p low 3950p low 4000p high 4950p high 5000p mid"
+
+
+def test_committed_sources_match_their_generator():
+    for name, arguments in (("prbs7.spice", []), ("prbs7_system.spice", ["--start", "120e-6", "120.4e-6", "--ramp", "1e-6"])):
+        made = subprocess.run([sys.executable, "-m", "horlux.prbs", *arguments], capture_output=True, text=True, cwd=ROOT, check=True)
+        assert made.stdout == (ROOT / "benches" / name).read_text()
