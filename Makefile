@@ -15,6 +15,10 @@ test: ctrl-rtl ctrl-test
 
 signoff: ctrl-rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "CPU time of each bench, all its runs:"
+	@for bench in build/signoff/horlux/spec/*/; do \
+	  grep -h '^cpu_s = ' $$bench*/run.log | awk -v name=$$(basename $$bench) '{total += $$3} END {printf "  %-10s %6.0f s\n", name, total}'; \
+	done
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
@@ -24,7 +28,7 @@ benches/prbs7.spice: horlux/prbs.py
 	python3 -m horlux.prbs > $@
 
 benches/prbs7_system.spice: horlux/prbs.py
-	python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 1e-6 > $@
+	python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 5e-6 > $@
 
 clean:
 	rm -rf build

@@ -33,5 +33,6 @@ reset
 ac dec 20 100k 10g
 let zdb = db(v(outp,outn))
 meas ac z_low_dbohm find zdb at=10meg
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

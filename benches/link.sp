@@ -21,5 +21,6 @@ save outp outn pattern
 tran 10p 131n 0 10p
 linearize
 wrdata eye.txt v(outp,outn) v(pattern)
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -104,5 +104,6 @@ let t = -1 / (1 - 1 / (2 * (ac9.i1 * v(efrl) - ac9.v1 * i(vpr)) + ac9.v1 + i(vpr
 let tdb = db(t)
 let tph = 180 + 180 / pi * cph(t)
 meas ac pm_rep_low_deg find tph when tdb=0 fall=last
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

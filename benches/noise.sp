@@ -27,5 +27,6 @@ noise v(outp,outn) ipd dec 40 100k 600meg
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 print in_rms_na
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -35,5 +35,6 @@ let sink_ua = @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] * 1e6
 let ota_in_mv = (v(xafe.xtop.xdc.sp) - v(xafe.xtop.xdc.sn)) * 1e3
 let divider_error_pct = 100 * (v(xafe.xtop.xdc.sp) / v(outp) - v(xafe.xtop.xdc.sn) / v(outn)) / (v(xafe.xtop.xdc.sn) / v(outn))
 print vos_mv sink_ua ota_in_mv divider_error_pct
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -5,11 +5,11 @@ XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_af
 .param iavg=0 vddd=1.2
 
 * VDD first, then the light and VDDD; RST_N follows VDDD and is released at 20 us, with no clock.
-* The light waits for VDD, because with light at half the supply the transient stops on a time step too small.
-VDD VDD 0 pwl(0 0 1u {vdd})
-VDDD VDDD 0 pwl(0 0 1u 0 2u {vddd})
+* VDD rises in 5 us and the light waits for it, because faster ramps stop on a time step too small near half the supply.
+VDD VDD 0 pwl(0 0 5u {vdd})
+VDDD VDDD 0 pwl(0 0 5u 0 6u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.1u {vddd})
-IPD 0 PDK pwl(0 0 1u 0 2u {iavg})
+IPD 0 PDK pwl(0 0 5u 0 6u {iavg})
 VLO LO_S 0 0
 VINJ INJ_S 0 0
 VU1 U1_S 0 0
@@ -22,5 +22,6 @@ save outp outn
 tran 10n 500u 0 20n
 linearize
 wrdata settle.txt v(outp,outn)
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

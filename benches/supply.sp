@@ -20,5 +20,6 @@ tran 50p 100n
 meas tran idd avg i(vdd) from=50n to=100n
 let idd_ma = -idd * 1e3
 print idd_ma
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -15,8 +15,8 @@ IBIAS VDD IBIAS 20u
 CMARK TEST_MARK 0 50f
 
 * VDD first, with the light, then VDDD; reset released at 20 us; the clock starts at 115 us, after the loop has settled
-VDD VDD 0 pwl(0 0 1u {vdd})
-VDDD VDDD 0 pwl(0 0 1u 0 2u {vddd})
+VDD VDD 0 pwl(0 0 5u {vdd})
+VDDD VDDD 0 pwl(0 0 5u 0 6u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.0001u {vddd})
 RRST RST_S RST_N 1k
 VCLK CLK_S 0 pulse(0 {vddd} 115u 100p 100p 4.9n 10n)
@@ -36,5 +36,6 @@ tran 1n 128.6u 0 10n
 wrdata eye.txt v(outp,outn) v(pattern)
 meas tran mark_pulses_high when v(test_mark)=0.6 rise=8
 meas tran range_lo_at when v(lo_d)=0.6 rise=1
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -45,5 +45,6 @@ wrdata zpd_low.txt mag(v(outp,outn))
 tran 20p 165n 0 20p
 linearize
 wrdata tm_low.txt v(outp,outn) v(mark)
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

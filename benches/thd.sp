@@ -22,5 +22,6 @@ save outp outn
 tran 10p 100n 0 10p
 linearize
 wrdata thd_low.txt v(outp,outn)
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

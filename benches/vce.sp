@@ -6,13 +6,13 @@ XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_af
 .param vddd=1.2 steady=0 light=0 change=0 tstep=1 modes=0 tmode=1
 .param iavg=0 ipp=0 ilow={iavg-ipp/2} ihigh={iavg+ipp/2}
 
-* VDD rises before VDDD and RST_N is released at 20 us, unless the run starts steady
-VDD VDD 0 pwl(0 {steady*vdd} 1u {vdd})
-VDDD VDDD 0 pwl(0 {steady*vddd} 1u {steady*vddd} 2u {vddd})
+* VDD rises in 5 us before VDDD and RST_N is released at 20 us, unless the run starts steady
+VDD VDD 0 pwl(0 {steady*vdd} 5u {vdd})
+VDDD VDDD 0 pwl(0 {steady*vddd} 5u {steady*vddd} 6u {vddd})
 VRST RST_S 0 pwl(0 {steady*vddd} 20u {steady*vddd} 20.0001u {vddd})
 
 * light rising with VDD, or steady, changed by change times 500 uA at tstep
-IPD 0 PDK pwl(0 {steady*light*500u} 1u {light*500u} {tstep} {light*500u} {tstep+1n} {(light+change)*500u})
+IPD 0 PDK pwl(0 {steady*light*500u} 5u {light*500u} {tstep} {light*500u} {tstep+1n} {(light+change)*500u})
 
 * from tmode: low range, injector on, each unit in and out, injector off, high range
 VLO LO_S 0 pwl(0 0 {tmode} 0 {tmode+0.1n} {modes*vddd} {tmode+20u} {modes*vddd} {tmode+20.0001u} 0)
@@ -121,5 +121,6 @@ while run < 5
   meas tran vgs_max_v max v(xafe.xtop.lo)
   let run = run + 1
 end
+shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -153,3 +153,74 @@ Cases from the second review
      - medium
      - A 10 uA bleed on Q1's collector keeps the cascode on.
      - vce bench run with a 500 to 0 uA step held for 248 us.
+
+Review of the changes in the first cut
+--------------------------------------
+
+The first cut changed the plan in eight points (single-emitter devices for
+matching, standing sinks of 60 and 30 uA, cascode gates stacked on their
+emitter nodes, the low-range compensation, 50 uA low-range units, gating of
+the injector outputs with TEST_EN, the loop's sizes, and the benches). They
+were reviewed in the same way, by hand calculation on the plan alone. The
+table keeps each case with what the simulations of the first cut show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - By hand, g_m1/C_int gives a low corner of 41 to 48 kHz at ff_cold
+       with 500 uA of light.
+     - high
+     - None needed. The transistors give 21.6 kHz there, because the weak-
+       inversion pair has less transconductance than the hand estimate.
+     - ac bench ``f_low_khz`` at every corner with 0 and 500 uA.
+   * - C2
+     - The V-to-I converter may run out of headroom at ss_cold, 3.0 V, with
+       560 uA of sink current.
+     - medium
+     - None needed. The sink reaches 523 to 581 uA there in all 20 samples.
+     - offset bench ``sink_ua`` at ss_cold with 500 uA.
+   * - C3
+     - The start-up bench never checks the boosted loop's stability, and a
+       power-up with light already present prints no settling time.
+     - medium
+     - Open. RST_N is released at 20 us in the bench, so the boost lasts
+       20 us. Power-up with light is covered for V_CE only.
+     - startup bench ``settle_us``; vce bench power-up with light.
+   * - C4
+     - The 1:16 sink mirror could put up to 320 nA of noise on IN without a
+       filter on its gate.
+     - medium
+     - The mirror gate has a 400 kHz RC filter (200 kOhm, 1.9 pF).
+     - noise bench ``in_rms_na``, 201 nA at ff_hot.
+   * - C5
+     - The test-mode rows are measured with bench sources in place of the
+       controller and its buffers, and the controller's own sequence runs
+       only at the typical corner.
+     - medium
+     - The bench sources drive the level shifters through 1 kOhm with
+       100 ps edges, so the shifters are in the path. Running the
+       controller's sequence at ss_cold and ff_hot with the error printed
+       is open.
+     - testmode bench; system bench at tt.
+   * - C6
+     - Gating with the raw TEST_EN pin lets a glitch shorter than a clock
+       drop the injector for a moment without aborting the sequence, and
+       inj_on falls with the units.
+     - low
+     - Open. An abort flop set by TEST_EN low and a delayed fall of INJ_ON
+       in the injector would remove both.
+     - controller testbench (the glitch cases are not in it yet).
+   * - C7
+     - The low-range correction range at ff_hot is about 2.5 sigma of the
+       follower-base offset, so one sample in nine may rail.
+     - low
+     - Recorded. The lowest main sink current in 200 low-range samples is
+       7.2 uA, so no sample railed.
+     - offset bench ``sink_ua`` at every corner, 20 samples.

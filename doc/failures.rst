@@ -24,6 +24,21 @@ Follower collector under a light step
    a 25 kOhm stack. A 0.5 pF capacitor from the gate to the emitter now
    carries fast edges, and the post-amplifier's gate has the same.
 
+Sink railed in the low range with mismatch
+   With mismatch the main sink fell to zero in some samples of the low range
+   and left up to 12 mV of offset. The kit draws one 10 % emitter-area error
+   for each npn13G2 whatever its size, so the stages differed by about 5 mV
+   at the follower bases, and 40 uA through the 230 Ohm low-range leg could
+   correct only 9 mV. Q1 and Q2 are now four single-emitter devices (two in
+   the replica, two a side in the post-amplifier), and the standing sinks
+   are 60 and 30 uA.
+
+Injector reference switch
+   A PMOS switch in series with the injector's reference diode had its body
+   at VDD and dropped 1 V at ss_hot, so the bias output left saturation and
+   every unit was 2.6 % low. The diode now takes the bias current directly,
+   and a switch to VDD parks it while INJ_ON is low.
+
 Sink converter headroom at ss_cold
    A source-degenerated PMOS converter ran out of headroom at 3.0 V, and the
    sink stopped at 375 uA with 500 uA of light. The converter resistor now
@@ -59,6 +74,13 @@ Level-shifter power-up
 Benches and measurements
 ------------------------
 
+Operating point with mismatch
+   One mismatch sample at ss_cold with 500 uA of light found no operating
+   point by gmin and source stepping, and its transient fallback stopped,
+   although a regulated point exists (0.1 mV of offset, 560 uA of sink).
+   Every run now adds 1 TOhm from each node to ground (``rshunt``), which
+   moves no figure by a measurable amount and lets the stepping converge.
+
 Integrated noise
    The first noise bench printed 368 uA, because ngspice gives
    ``inoise_total`` as an rms value and the bench took its square root
@@ -74,14 +96,23 @@ Differential measures
    nodes at the level of ``horlux_afe`` are named without the inner
    instance. The vce bench measures vectors made with ``let``.
 
-Power-up with light
-   At a 20 ns step limit the power-up with 500 uA of light stopped with
-   'timestep too small' in Q1. The power-up runs take 5 ns steps.
-
 Test-mode window
    With 12 ns steps the tester's bandwidth window started above the
-   low-range bandwidth and refused the record. The steps are 16 ns, with a
-   2 ns settling time and a 12 ns window.
+   low-range bandwidth and refused the record, so the steps are 16 ns. With
+   a 2 ns settling time the line fitted after each edge still held the slow
+   end of the step at ss_hot, and the test mode read 7 % low. The window now
+   starts 4 ns after the edge and is 10 ns long.
+
+Start-up ramp
+   With 500 uA of light while VDD rose, and at ss_hot even without light, the
+   start-up run stopped with 'time step too small' near half the supply. VDD
+   now rises in 5 us and the light follows it. The vce bench keeps a 1 us
+   power-up with the light rising with VDD, at 5 ns steps.
+
+End of a data burst
+   The link run stopped with 'time step too small' where the photocurrent
+   returns to its average after the last bit, at every corner, with a 20 ps
+   step limit. The run takes 10 ps steps.
 
 Time step of the controller's co-simulation
    Without a step limit the co-simulation took 231 s for 10 us, against

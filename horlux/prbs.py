@@ -1,7 +1,7 @@
 """Writes the PRBS7 photocurrent sources that the link, vce and system benches include.
 
 python3 -m horlux.prbs > benches/prbs7.spice
-python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 1e-6 > benches/prbs7_system.spice
+python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 5e-6 > benches/prbs7_system.spice
 """
 
 import argparse

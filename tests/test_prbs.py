@@ -23,6 +23,6 @@ def test_pwl_plays_each_bit_once_and_returns():
 
 
 def test_committed_sources_match_their_generator():
-    for name, arguments in (("prbs7.spice", []), ("prbs7_system.spice", ["--start", "120e-6", "120.4e-6", "--ramp", "1e-6"])):
+    for name, arguments in (("prbs7.spice", []), ("prbs7_system.spice", ["--start", "120e-6", "120.4e-6", "--ramp", "5e-6"])):
         made = subprocess.run([sys.executable, "-m", "horlux.prbs", *arguments], capture_output=True, text=True, cwd=ROOT, check=True)
         assert made.stdout == (ROOT / "benches" / name).read_text()

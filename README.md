@@ -28,8 +28,8 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | noise_in | <= 350 nA | 189 nA | 201 nA, ff_hot | noise |
 | thd_low | <= -30 dBc | -37.8 dBc | -35.9 dBc, ff_hot | thd |
 | offset | +-15 mV, 20 samples | -3.6 to 4.8 mV | 5.1 mV, ff_hot at 500 uA | offset |
-| testmode_high | +-5 %, 10 samples | see below | | testmode |
-| testmode_low | +-5 %, 10 samples | see below | | testmode |
+| testmode_high | +-5 %, 10 samples | -0.8 to 2.7 % | 3.4 %, ss_cold | testmode |
+| testmode_low | +-5 %, 10 samples | -0.3 to 3.5 % | 3.7 %, ff_cold | testmode |
 | supply | <= 9 mA at 3.3 V, 27 C | 3.73 mA | 3.86 mA, ff | supply |
 | vce_max | <= 1.5 V | see below | | vce |
 | pm_high | >= 45 deg | 58.8 deg | 56.0 deg, ff_hot | loops |
@@ -84,7 +84,29 @@ Every block is a hand-written ngspice subcircuit in `netlists/`, with the reason
 
 ## Test mode
 
-When TEST_EN rises the controller latches RANGE_LO, powers the injector, waits 256 clocks, and then runs four rounds of off, level 1, off and level 2, 32 clocks each. The units are 10 uA in the high range and 50 uA in the low range, so a part in the wrong range returns a figure 6 dB off. TEST_EN falling clears the injector at once. The tester procedure (`horlux/tester.py`) takes the output step at each edge from straight lines fitted beside it and returns (dV2 - dV1)/(I2 - I1) and the bandwidth of the step response.
+When TEST_EN rises the controller latches RANGE_LO, powers the injector, waits 256 clocks, and then runs four rounds of off, level 1, off and level 2, 32 clocks each. The units are 10 uA in the high range and 50 uA in the low range, so a part in the wrong range returns a figure 6 dB off. TEST_EN falling clears the injector at once. The tester procedure (`horlux/tester.py`) takes the output step at each edge from straight lines fitted beside it (from 4 to 14 ns after the edge) and returns (dV2 - dV1)/(I2 - I1) and the bandwidth of the step response.
+
+The step-derived bandwidth is far below the photodiode-driven one, because the steering edges are slow. The testmode bench prints both:
+
+| Corner | bw_pd_high_mhz | bw_high_mhz (step) | bw_low_mhz (step) |
+|---|---|---|---|
+| tt | 1548 to 1598 | 472 to 494 | 396 to 413 |
+| ss_hot | 1383 to 1440 | 289 to 312 | not resolved by the 14 ns window |
+| ff_cold | 1699 to 1739 | 735 to 764 | 635 to 654 |
+
+## Level shifter at the supply crossings
+
+The level shifter was run by hand with `benches/lvlshift_cross.sp` (30 fF on each output), outside CI, at the crossings that the supply ranges allow. It switches both ways and powers up in its safe state (Y low, YB high) with VDD first.
+
+| Figure | ss, -40 C, 3.6 V, 1.08 V | tt, 27 C, 3.3 V, 1.2 V | ff, 85 C, 3.0 V, 1.32 V |
+|---|---|---|---|
+| Y at power-up, VDD first | 0 V | 0 V | 0 V |
+| YB at power-up, VDD first | 3.6 V | 3.3 V | 3.0 V |
+| Y rise, Y fall | 0.48 ns, 1.15 ns | 0.31 ns, 1.06 ns | 0.25 ns, 1.12 ns |
+| Static current | 0.46 uA | 0.25 uA | 0.13 uA |
+| Largest sg13_hv gate voltage | 3.84 V | 3.59 V | 3.33 V |
+
+The input NMOS is about five times the width that still flips the latch at the ss crossing with 3 sigma mismatch against it. The largest gate voltage is a latch-node undershoot shorter than 0.3 ns, and the outputs drive sg13_hv gates with the full VDD, which the kit rates for 3.3 V. Both are listed as open.
 
 ## Use
 
