@@ -57,7 +57,7 @@ while run < 5
     alterparam modes=0
     alterparam tmode=1
     alterparam change=-1
-    alterparam tstep=2u
+    alterparam tstep=10u
     reset
     tran 20n 250u 0 20n
   end

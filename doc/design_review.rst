@@ -152,7 +152,7 @@ Cases from the second review
        off and its cascode's source rises, so V_CE reaches about 1.55 V.
      - medium
      - A 10 uA bleed on Q1's collector keeps the cascode on.
-     - vce bench run with a 500 to 0 uA step held for 248 us.
+     - vce bench run with a 500 to 0 uA step held for 240 us.
 
 Review of the changes in the first cut
 --------------------------------------

@@ -37,9 +37,9 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | pm_rep_high | >= 45 deg | 59.8 deg | 54.3 deg, ff_hot | loops |
 | pm_rep_low | >= 45 deg | 63.0 deg | 53.3 deg, ff_hot | loops |
 | pm_dc | >= 45 deg | 93.6 deg | 92.2 deg, ff_hot | loops |
-| startup | <= 500 us | see below | | startup |
+| startup | <= 500 us | 54 us, 125 us at 500 uA | 158 us, ss_hot at 500 uA | startup |
 | function | >= 20 mV | 31.3 mV | 27.4 mV, ff_hot | link |
-| function_tt | >= 20 mV, tt only | 45.8 mV | | system |
+| function_tt | >= 20 mV, tt only | 45.8 mV (low range), 355 mV (high range) | | system |
 | model_bw, dyn_range | | not built | | model |
 | ctrl_* | | not built | | ctrl, ctrl_flow |
 
