@@ -17,7 +17,7 @@ Horlux is the dual-range transimpedance front end of an optical-link receiver on
 
 ## Results
 
-The table gives the typical figure and the worst one over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) for every row of the specification. Every figure comes from the schematic netlists of the blocks, with estimated wire loads, simulated by `signoff sim signoff/horlux.toml BENCH --corner tt,ss_cold,ss_hot,ff_cold,ff_hot`, the same decks that `signoff run` runs in CI. Nothing here is extracted from a layout yet, and nothing comes from the model.
+The table gives the typical figure and the worst one over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) for every row of the specification. The worst figures are those of `signoff run signoff/horlux.toml` in a whole CI run (`bash .ci/run` on a clean clone), and the typical ones come from `signoff sim signoff/horlux.toml BENCH --corner tt` on the same decks. Every figure is simulated on the schematic netlists of the blocks with estimated wire loads. Nothing here is extracted from a layout yet, and nothing comes from the model.
 
 | Row | Limit | tt | Worst, at | Bench |
 |---|---|---|---|---|
@@ -117,7 +117,16 @@ The project needs the `signoff` tool, ngspice, Icarus Verilog and the IHP SG13G2
 | `make` | builds the controller for co-simulation and runs the link bench at tt |
 | `make check` | what CI runs: the controller testbench, pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy and pytest.
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy and pytest. The whole CI run took 1081 s on 8 cores, and `make check` prints the CPU time of each bench over all its runs:
+
+| Bench | CPU time | Bench | CPU time |
+|---|---|---|---|
+| testmode | 2855 s | thd | 389 s |
+| vce | 1767 s | loops | 237 s |
+| startup | 708 s | link | 226 s |
+| offset | 644 s | system | 197 s |
+| ac | 50 s | supply | 34 s |
+| noise | 18 s | | |
 
 ## Documents
 
