@@ -9,16 +9,19 @@ ROOM = 300.0
 BOLTZMANN_REFERENCE = 1.38e-23
 
 
+# Noise in Electronic Circuits, section 2.2 (Thermal Noise), example
 def test_thermal_noise_of_1k():
     assert noise.thermal_voltage_density(1e3, ROOM) == pytest.approx(16.6e-18, rel=0.005)
     assert noise.thermal_current_density(1e3, ROOM) == pytest.approx(16.6e-24, rel=0.005)
 
 
+# Noise in Electronic Circuits, section 2.1 (Shot Noise), example
 def test_shot_noise_of_1ma():
     assert noise.shot_density(1e-3) == pytest.approx(3.2e-22, rel=0.005)
     assert noise.shot_density(-1e-3) == pytest.approx(3.2e-22, rel=0.005)
 
 
+# Physical Origin of Electrical Noise, example of the noise of an RC circuit
 @pytest.mark.parametrize("resistance, capacitance", [(1e3, 1e-12), (50e3, 1e-12), (1e3, 300e-15)])
 def test_rc_integrates_to_kt_over_c(resistance, capacitance):
     expected = BOLTZMANN_REFERENCE * ROOM / capacitance
@@ -49,6 +52,7 @@ def common_emitter():
                                source_resistance=500, c_pi=10e-12, load_resistance=5e3, temp=ROOM)
 
 
+# Noise in Electronic Circuits, sections 4.2 and 4.3, example of a common-emitter stage
 def test_common_emitter_pole_and_gain():
     stage = common_emitter()
     assert stage.pole_hz == pytest.approx(23.3e6, rel=0.005)
