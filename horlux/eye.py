@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, run_post, signoff_dir
 
 
 def bits_from_current(time, current, bit_period, start, stop=None):
@@ -67,16 +67,15 @@ def main(argv=None):
     parser.add_argument("--file", default="eye.txt")
     parser.add_argument("--dir")
     args = parser.parse_args(argv)
-    try:
+
+    def report():
         folder = signoff_dir(args.dir)
         time, (voltage, current) = read_wrdata(folder / args.file, 2)
         bits = bits_from_current(time, current, args.bit_period, args.start, args.stop)
         least, _ = eye_opening(time, voltage, bits, args.bit_period, args.start, args.skip)
         print_figure(args.name, least * 1e3)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_post(report)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,6 @@
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -85,3 +86,13 @@ def print_figure(name, value):
     if value is None or not math.isfinite(value):
         raise RecordError(f"figure {name} has no finite value")
     print(f"{name} = {value:.6g}")
+
+
+def run_post(report, errors=(RecordError,)):
+    """Exit code of a bench's post script: 0 once report() has printed, 1 with the reason on stderr if it refused."""
+    try:
+        report()
+    except errors as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, run_post, signoff_dir
 
 
 def settling_time(time, voltage, band, tail=0.05):
@@ -36,14 +36,13 @@ def main(argv=None):
     parser.add_argument("--file", default="settle.txt")
     parser.add_argument("--dir")
     args = parser.parse_args(argv)
-    try:
+
+    def report():
         time, (voltage,) = read_wrdata(signoff_dir(args.dir) / args.file, 1)
         settle, _ = settling_time(time, voltage, args.band)
         print_figure("settle_us", settle * 1e6)
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_post(report)
 
 
 if __name__ == "__main__":

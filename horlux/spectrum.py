@@ -5,7 +5,7 @@ import sys
 import numpy as np
 from scipy import interpolate
 
-from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, run_post, signoff_dir
 
 
 def harmonics(time, voltage, frequency, periods, count=5, points_per_period=256):
@@ -56,14 +56,13 @@ def main(argv=None):
     parser.add_argument("--file")
     parser.add_argument("--dir")
     args = parser.parse_args(argv)
-    try:
+
+    def report():
         folder = signoff_dir(args.dir)
         time, (voltage,) = read_wrdata(folder / (args.file or f"thd_{args.range}.txt"), 1)
         print_figure(f"thd_{args.range}_dbc", thd_dbc(time, voltage, args.frequency, args.periods, args.harmonics))
-    except (RecordError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_post(report, (RecordError, ValueError))
 
 
 if __name__ == "__main__":

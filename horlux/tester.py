@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from horlux.records import RecordError, checked_record, print_figure, read_wrdata, signoff_dir
+from horlux.records import RecordError, checked_record, print_figure, read_wrdata, run_post, signoff_dir
 
 
 @dataclass
@@ -204,7 +204,8 @@ def main(argv=None):
     parser.add_argument("--reference", help="wrdata file of the photodiode-driven transimpedance magnitude at "
                         "mid-band; adds err_RANGE_pct against its mean")
     args = parser.parse_args(argv)
-    try:
+
+    def report():
         folder = signoff_dir(args.dir)
         time, (voltage, mark) = read_wrdata(folder / (args.file or f"tm_{args.range}.txt"), 2)
         level1, level2 = args.levels
@@ -218,10 +219,8 @@ def main(argv=None):
         if args.reference:
             reference = photodiode_reference(folder / args.reference)
             print_figure(f"err_{args.range}_pct", 100 * (result.transimpedance / reference - 1))
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return run_post(report)
 
 
 if __name__ == "__main__":
