@@ -28,7 +28,7 @@ save xafe.xtop.xinj.raillow xafe.xtop.xinj.dump xafe.xtop.xcore.xstage.g2 xafe.x
 
 * power-up without and with 500 uA of light; mode changes and a 0 to 500 uA step; a 500 to 0 uA step;
 * 600 uA peak-to-peak data on 300 uA
-* Power-up runs take 5 ns steps, because an npn13G2 under 500 uA of light stalls at 20 ns.
+* Power-up runs take 5 ns steps, because at 20 ns they stop on a time step too small.
 let run = 0
 while run < 5
   let from = 0

@@ -23,5 +23,5 @@ XMS2 EF VBN VSS VSS sg13_hv_nmos w=200u l=1u ng=20   $ 1 mA sink, 50 times the c
 XMP2 G2 VBP VDD VDD sg13_hv_pmos w=8u l=1u        $ 20 uA feed
 XMD2 G2 G2 S2 VSS sg13_hv_nmos w=0.8u l=0.45u     $ same current density as XMC2
 XRS2 S2 EF VSS rppd w=0.5u l=38.6u                $ 20 kOhm puts Q2's collector 0.4 V above its emitter, for the feed's headroom at ss_cold
-XCG2 G2 EF cap_cmim w=18u l=18u                   $ 0.5 pF, the gate follows a fast fall of EF so Q2 keeps its 0.5 V
+XCG2 G2 EF cap_cmim w=18u l=18u                   $ 0.5 pF, the gate follows a fast fall of EF so Q2 keeps its 0.4 V
 .ends input_stage
