@@ -109,6 +109,17 @@ Start-up ramp
    now rises in 5 us and the light follows it. The vce bench keeps a 1 us
    power-up with the light rising with VDD, at 5 ns steps.
 
+Light step before the end of the ramp
+   With the supply ramp lengthened to 5 us, the vce run that drops the light
+   at 2 us put a PWL point before an earlier one, and ngspice stopped with
+   'breakpoint in the past'. The light now drops at 10 us.
+
+Length of the system run
+   The first system run, with 2 ns steps over 158 us and the clock from
+   140 us, had not finished after 26 minutes of CPU time. The loop settles
+   by 115 us, so the clock starts there and the data at 120 us, with a
+   10 ns step limit. The run takes about 250 s.
+
 End of a data burst
    The link run stopped with 'time step too small' where the photocurrent
    returns to its average after the last bit, at every corner, with a 20 ps

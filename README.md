@@ -26,7 +26,7 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | z_low | 48 to 52 dBOhm | 49.85 dBOhm | 51.04 dBOhm, ss_hot | ac |
 | lowcut | <= 30 kHz | 14.6 kHz at 500 uA | 21.6 kHz, ff_cold at 500 uA | ac |
 | noise_in | <= 350 nA | 189 nA | 201 nA, ff_hot | noise |
-| thd_low | <= -30 dBc | -37.8 dBc | -35.9 dBc, ff_hot | thd |
+| thd_low | <= -30 dBc | -38.2 dBc | -35.9 dBc, ff_hot | thd |
 | offset | +-15 mV, 20 samples | -3.6 to 4.8 mV | 5.1 mV, ff_hot at 500 uA | offset |
 | testmode_high | +-5 %, 10 samples | -0.8 to 2.7 % | 3.4 %, ss_cold | testmode |
 | testmode_low | +-5 %, 10 samples | -0.3 to 3.5 % | 3.7 %, ff_cold | testmode |
