@@ -18,8 +18,8 @@ XRN2 sensentop SN VSS rppd w=1.4u l=431u b=0                    $ top leg
 XRN3 SN sensenbot VSS rppd w=1.4u l=431u b=0                    $ bottom leg
 XRN4 sensenbot sensenmid VSS rppd w=1.4u l=431u b=0             $ bottom leg
 XRN5 sensenmid VSS VSS rppd w=1.4u l=431u b=0                   $ bottom leg
-XCSP SP VSS cap_cmim w=33u l=33u                               $ 1.6 pF on 96k, pole near 1 MHz
-XCSN SN VSS cap_cmim w=33u l=33u                               $ 1.6 pF on 96k
+XCSP SP VSS cap_cmim w=19u l=19u                               $ 0.53 pF on 96k, pole near 3 MHz
+XCSN SN VSS cap_cmim w=19u l=19u                               $ 0.53 pF on 96k
 
 * first stage
 XMT tail pbias VDD VDD sg13_hv_pmos w=4u l=4u ng=2              $ tail 1 uA, two bias units
@@ -35,7 +35,7 @@ XM4B loadright firstdiode VSS VSS sg13_hv_nmos w=4u l=10u ng=1 $ load lower half
 * second stage and integrator
 XM6 drive firstout VSS VSS sg13_hv_nmos w=10u l=1u ng=1         $ second stage, sinks the converter current as well
 XM7 drive pbias VDD VDD sg13_hv_pmos w=10u l=4u ng=5            $ second stage standing 2.5 uA, five bias units
-XRZ drive integratorbottom VSS rppd w=0.5u l=96u b=0           $ 50k nulling resistor, above 1/gm of XM6
+XRZ drive integratorbottom VSS rppd w=0.5u l=24u b=0           $ 12.5k, about 1/gm of XM6 across its currents, so no zero or shelf lands below 1 MHz
 XCI1 firstout integratorbottom cap_cmim w=80u l=80u            $ integrator, five 9.6 pF plates
 XCI2 firstout integratorbottom cap_cmim w=80u l=80u            $ integrator
 XCI3 firstout integratorbottom cap_cmim w=80u l=80u            $ integrator
@@ -51,7 +51,7 @@ XRV2 convertermid drive VSS rppd w=1u l=81u b=0                $ second unit
 XMPM converterdrain convertertop VDD VDD sg13_hv_pmos w=40u l=1u ng=4 $ 1:1 copy into the nmos diode
 XMD converterdrain converterdrain VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1   $ mirror diode, one sink finger, ratio 16
 XRF converterdrain sinkgate VSS rppd w=0.5u l=385u b=0         $ 200k gate filter
-XCF sinkgate VSS cap_cmim w=36u l=36u                          $ 1.9 pF, 400 kHz pole takes the mirror noise off IN
+XCF sinkgate VSS cap_cmim w=16u l=16u                          $ 0.38 pF, 2 MHz pole takes the mirror noise off IN and keeps the loop phase flat to 200 kHz
 XMS SINK sinkgate VSS VSS sg13_hv_nmos w=40u l=0.5u ng=16      $ main sink, 16 fingers of 2.5u, 600 uA at 0.5 V drain
 
 * preset references
