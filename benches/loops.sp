@@ -2,12 +2,12 @@ Horlux loop gains by Tian's method
 .include ../netlists/horlux_afe.spice
 .include harness.spice
 XTOP VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D EF EFL EFR EFRL SK horlux_open_loops
-.param iavg=0 vddd=1.2 lo=0 probe=1 loopmain=0 looprep=0 loopdc=0
+.param iavg=0 vddd=1.2 lo=0 probe=1 loopmain=0 looprep=0 loopdc=0 reset=0
 
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
 IPD 0 PDK dc {iavg}
-VRST RST_S 0 {vddd}
+VRST RST_S 0 {(1-reset)*vddd}
 VLO LO_S 0 {lo*vddd}
 VINJ INJ_S 0 0
 VU1 U1_S 0 0
@@ -104,6 +104,25 @@ let t = -1 / (1 - 1 / (2 * (ac9.i1 * v(efrl) - ac9.v1 * i(vpr)) + ac9.v1 + i(vpr
 let tdb = db(t)
 let tph = 180 + 180 / pi * cph(t)
 meas ac pm_rep_low_deg find tph when tdb=0 fall=last
+
+* dc-cancellation loop while RST_N is low
+* The preset switches hold the OTA's output and short its inputs while the first stage is boosted,
+* so the loop gain stays far below unity and has no crossover; its largest value is the figure.
+alterparam looprep=0
+alterparam lo=0
+alterparam loopdc=1
+alterparam reset=1
+alterparam probe=1
+reset
+ac dec 20 1 100meg
+let v1 = v(in)
+let i1 = i(vpdc)
+alterparam probe=0
+reset
+ac dec 20 1 100meg
+let t = -1 / (1 - 1 / (2 * (ac11.i1 * v(in) - ac11.v1 * i(vpdc)) + ac11.v1 + i(vpdc)))
+let tdb = db(t)
+meas ac loop_dc_reset_db max tdb
 shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -4,12 +4,11 @@ Horlux start-up from the supply ramp with the controller held in reset
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 .param iavg=0 vddd=1.2
 
-* VDD first, then the light and VDDD; RST_N follows VDDD and is released at 20 us, with no clock.
-* VDD rises in 5 us and the light waits for it, because faster ramps stop on a time step too small near half the supply.
+* VDD first with the light already present, then VDDD; RST_N follows VDDD and is released at 20 us, with no clock
 VDD VDD 0 pwl(0 0 5u {vdd})
 VDDD VDDD 0 pwl(0 0 5u 0 6u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.1u {vddd})
-IPD 0 PDK pwl(0 0 5u 0 6u {iavg})
+IPD 0 PDK dc {iavg}
 VLO LO_S 0 0
 VINJ INJ_S 0 0
 VU1 U1_S 0 0
@@ -18,8 +17,14 @@ VU2 U2_S 0 0
 .control
 set num_threads=1
 set wr_singlescale
-save outp outn
+save outp outn @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids]
 tran 10n 500u 0 20n
+let vdiff = v(outp) - v(outn)
+meas tran vos_final avg vdiff from=480u to=500u
+meas tran sink_final avg @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] from=480u to=500u
+let vos_final_mv = vos_final * 1e3
+let sink_final_ua = sink_final * 1e6
+print vos_final_mv sink_final_ua
 linearize
 wrdata settle.txt v(outp,outn)
 shell sh $ROOT/benches/cputime.sh
