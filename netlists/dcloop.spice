@@ -35,7 +35,7 @@ XM4B loadright firstdiode VSS VSS sg13_hv_nmos w=4u l=10u ng=1 $ load lower half
 * second stage and integrator
 XM6 drive firstout VSS VSS sg13_hv_nmos w=10u l=1u ng=1         $ second stage, sinks the converter current as well
 XM7 drive pbias VDD VDD sg13_hv_pmos w=10u l=4u ng=5            $ second stage standing 2.5 uA, five bias units
-XRZ drive integratorbottom VSS rppd w=0.5u l=24u b=0           $ 12.5k, about 1/gm of XM6 across its currents, so no zero or shelf lands below 1 MHz
+XRZ drive integratorbottom VSS rppd w=0.5u l=21u b=0           $ 11k, between 1/gm of XM6 with and without light, so neither zero lands below 1 MHz
 XCI1 firstout integratorbottom cap_cmim w=80u l=80u            $ integrator, five 9.6 pF plates
 XCI2 firstout integratorbottom cap_cmim w=80u l=80u            $ integrator
 XCI3 firstout integratorbottom cap_cmim w=80u l=80u            $ integrator
