@@ -18,7 +18,9 @@ VU2 U2_S 0 0
 set num_threads=1
 set wr_singlescale
 save outp outn @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids]
-tran 10n 500u 0 20n
+* Every node starts at 0 V, as at a real power-up, because the operating point with light and no supply
+* does not converge at ss_cold.
+tran 10n 500u 0 20n uic
 let vdiff = v(outp) - v(outn)
 meas tran vos_final avg vdiff from=480u to=500u
 meas tran sink_final avg @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] from=480u to=500u
