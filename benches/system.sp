@@ -1,10 +1,10 @@
-Horlux power-up, data in both ranges, a range change and the test sequence through the controller
+Horlux power-up, data in both ranges, a range change, photodiode steps and the test sequence through the controller
 .include ../netlists/horlux_afe.spice
 .include ../netlists/controller.spice
 .include prbs7_system.spice
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 XCTRL VDDD 0 CLK RST_N RANGE_LO TEST_EN LO_D INJ_ON_D UNIT1_D UNIT2_D TEST_MARK controller
-.param vddd=1.2 iavg=150u ipp=300u ilow={iavg-ipp/2} ihigh={iavg+ipp/2}
+.param vddd=1.2 iavg=150u ipp=300u ilow={iavg-ipp/2} ihigh={iavg+ipp/2} ilevel1=50u ilevel2=100u
 
 * photodiode, next stage and bias reference
 CPD PDK 0 300f
@@ -22,18 +22,28 @@ RRST RST_S RST_N 1k
 VCLK CLK_S 0 pulse(0 {vddd} 115u 100p 100p 4.9n 10n)
 RCLK CLK_S CLK 50
 
-* high-range burst at 120 us, low range requested at 120.2 us, low-range burst at 120.4 us, test from 120.6 us
+* high-range burst at 120 us, low range requested at 120.2 us, low-range burst at 120.4 us
 VRANGE RANGE_S 0 pwl(0 0 120.2u 0 120.2001u {vddd})
 RRANGE RANGE_S RANGE_LO 1k
-VTEST TEST_S 0 pwl(0 0 120.6u 0 120.6001u {vddd})
+
+* photodiode steps of the low-range test levels on the controller's schedule, from 120.7 us, with REFMARK
+* high during each step; they are the reference that the test sequence is held to
+IREF 0 PDK pwl(0 0 121020.0n 0 121020.1n {ilevel1} 121340.0n {ilevel1} 121340.1n 0 121660.0n 0 121660.1n {ilevel2} 121980.0n {ilevel2} 121980.1n 0 122300.0n 0 122300.1n {ilevel1} 122620.0n {ilevel1} 122620.1n 0 122940.0n 0 122940.1n {ilevel2} 123260.0n {ilevel2} 123260.1n 0 123580.0n 0 123580.1n {ilevel1} 123900.0n {ilevel1} 123900.1n 0 124220.0n 0 124220.1n {ilevel2} 124540.0n {ilevel2} 124540.1n 0 124860.0n 0 124860.1n {ilevel1} 125180.0n {ilevel1} 125180.1n 0 125500.0n 0 125500.1n {ilevel2} 125820.0n {ilevel2} 125820.1n 0)
+VREFMARK REFMARK 0 pwl(0 0 121020.0n 0 121020.1n 1 121340.0n 1 121340.1n 0 121660.0n 0 121660.1n 1 121980.0n 1 121980.1n 0 122300.0n 0 122300.1n 1 122620.0n 1 122620.1n 0 122940.0n 0 122940.1n 1 123260.0n 1 123260.1n 0 123580.0n 0 123580.1n 1 123900.0n 1 123900.1n 0 124220.0n 0 124220.1n 1 124540.0n 1 124540.1n 0 124860.0n 0 124860.1n 1 125180.0n 1 125180.1n 0 125500.0n 0 125500.1n 1 125820.0n 1 125820.1n 0)
+RREFMARK REFMARK 0 1meg
+
+* test sequence from 126 us, latched in the low range
+VTEST TEST_S 0 pwl(0 0 126u 0 126.0001u {vddd})
 RTEST TEST_S TEST_EN 1k
 
 .control
 set num_threads=1
 set wr_singlescale
-save outp outn pattern test_mark lo_d inj_on_d
-tran 1n 128.6u 0 10n
+save outp outn pattern test_mark refmark lo_d inj_on_d
+tran 1n 134.2u 0 10n
 wrdata eye.txt v(outp,outn) v(pattern)
+wrdata reference.txt v(outp,outn) v(refmark)
+wrdata sequence.txt v(outp,outn) v(test_mark)
 meas tran mark_pulses_high when v(test_mark)=0.6 rise=8
 meas tran range_lo_at when v(lo_d)=0.6 rise=1
 shell sh $ROOT/benches/cputime.sh
