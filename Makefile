@@ -1,19 +1,26 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON_EXE ?= python3
 
-.PHONY: all link check test signoff clean
+.PHONY: all layout link check test signoff clean
 
-all: link
+all: layout link
 
 include rtl/rules.mk
 
-link: ctrl-rtl
+layout: build/layout/horlux_core.gds
+
+build/layout/horlux_core.gds: layout/horlux_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/horlux_core.py $@
+
+link: ctrl-rtl layout
 	signoff sim signoff/horlux.toml link --corner tt
 
 test: ctrl-rtl ctrl-test
 	python3 -m pytest -q tests
 
-signoff: ctrl-rtl
+signoff: ctrl-rtl layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "CPU time of each bench, all its runs:"
 	@for bench in build/signoff/horlux/spec/*/; do \

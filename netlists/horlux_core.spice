@@ -21,8 +21,4 @@ XMP1 VCAS1 VBP VDD VDD sg13_hv_pmos w=8u l=1u      $ 20 uA into the Q1 cascode r
 XMD1 VCAS1 VCAS1 Q1REF VSS sg13_hv_nmos w=0.8u l=0.45u  $ same current density as the Q1 cascode
 XQREF Q1REF Q1REF VSS VSS npn13G2 Nx=1            $ one V_BE under the cascode reference
 
-* wire loads
-XWIN IN VSS cparasitic c=20f                      $ estimated input wiring
-XWB2 B2 VSS cparasitic c=10f                      $ estimated follower base wiring
-XWB2R B2R VSS cparasitic c=10f                    $ estimated replica follower base wiring
 .ends horlux_core
