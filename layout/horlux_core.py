@@ -6,7 +6,7 @@ sys.path[:0] = [kit, os.path.join(kit, "pycell4klayout-api/source/python")]
 import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers the library SG13_dev
 
-LAYERS = {"nwell": (31, 0), "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
+LAYERS = {"nwell": (31, 0), "thickox": (44, 0), "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0),
           "m3": (30, 0), "m4": (50, 0), "m5": (67, 0), "tm1": (126, 0)}
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 KIT_METALS = {"m1": "Metal1", "m2": "Metal2", "m3": "Metal3", "m4": "Metal4", "m5": "Metal5", "tm1": "TopMetal1"}
@@ -81,8 +81,8 @@ MAIN = [x for x, role in zip(COLUMNS, ROLES) if role == "A"]
 REPLICA = [x for x, role in zip(COLUMNS, ROLES) if role == "R"]
 LIVE = MAIN + REPLICA
 Y_Q1 = 19.5
-Y_MC1 = Y_Q1 + 4.2
-Y_Q2 = Y_Q1 + 9.0
+Y_MC1 = Y_Q1 + 4.45
+Y_Q2 = Y_Q1 + 9.5
 Y_SINK = Y_Q2 + 4.4
 Y_TIE = Y_SINK + 10.85
 Y_MC2 = Y_TIE + 1.6
@@ -107,14 +107,30 @@ for x in REPLICA:
     path("m3", 0.3, (x, Y_Q1 - 2.45), (x, Y_SHIELD))
 
 # cascodes of the input transistors
-Y_X1R, Y_X1 = Y_Q1 + 1.9, Y_Q1 + 3.3
+Y_X1R, Y_X1, Y_VCAS1 = Y_Q1 + 1.9, Y_Q1 + 3.3, Y_Q1 + 4.4
 for x in LIVE:
     mc1 = device("nmosHV", x + 3.5, Y_MC1, rotation=1, w="7u", l="0.45u", ng=1)
     box("m1", x - 0.25, Y_Q1 + 1.01, x + 0.25, Y_MC1 + 0.23)
     via(x, Y_X1 if x in MAIN else Y_X1R, "m1", "m2")
 box("poly", LEFT + 0.2, Y_MC1 + 0.34, RIGHT - 0.2, Y_MC1 + 0.79)
-path("m2", 0.3, (min(LIVE) - 0.3, Y_X1), (RIGHT + 4, Y_X1))
-path("m2", 0.3, (min(REPLICA) - 0.3, Y_X1R), (RIGHT + 4, Y_X1R))
+
+# collector bleeds in the free place of the last column
+bleed = device("nmosHV", 57.0, Y_MC1 - 0.3, rotation=1, w="2u", l="1u", ng=1)
+bleed_replica = device("nmosHV", 59.2, Y_MC1 - 0.3, rotation=1, w="1u", l="1u", ng=1)
+box("thickox", RIGHT - 0.2, Y_MC1 - 0.57, 59.72, Y_MC1 + 1.65)
+vbn = [gate_contacts(bleed), gate_contacts(bleed_replica)]
+box("m1", vbn[0].left, vbn[0].bottom, 61.15, vbn[0].top)
+for placed, track in ((bleed, Y_X1), (bleed_replica, Y_X1R)):
+    drain, source = shapes(placed, "m1")
+    box("m1", drain.right - 0.3, track - 0.15, drain.right, drain.top)
+    via(drain.right - 0.15, track, "m1", "m2")
+    x = min(max(source.left, COLUMNS[-1] - 0.95), source.right - 0.3)
+    box("m1", x, source.bottom, x + 0.3, Y_Q2 - 1.1)
+via(61.0, vbn[0].center().y, "m1", "m3")
+path("m3", 0.3, (61.0, vbn[0].center().y), (61.0, Y_SINK - 0.44))
+via(61.0, Y_SINK - 0.44, "m2", "m3")
+path("m2", 0.2, (min(LIVE) - 0.3, Y_X1), (56.85, Y_X1))
+path("m2", 0.2, (min(REPLICA) - 0.3, Y_X1R), (59.05, Y_X1R))
 
 # follower bases
 Y_B2R, Y_B2 = Y_Q2 - 3.2, Y_Q2 - 1.6
@@ -146,11 +162,11 @@ for x in LIVE:
     path("m2", 0.5, (x - 0.6, Y_Q2), (x - 0.6, Y_EF))
     if x in REPLICA:
         path("m2", 0.3, (drains[0].center().x, Y_EF), (drains[0].center().x, Y_EFR))
-    via(drains[0].center().x, Y_EF if x in MAIN else Y_EFR, "m2", "m4")
+    via(drains[0].center().x, Y_EF if x in MAIN else Y_EFR, "m2", "m5")
 box("m1", LEFT, Y_SINK - 0.59, RIGHT, Y_SINK - 0.29)
 box("poly", LEFT, Y_SINK - 0.59, RIGHT, Y_SINK - 0.29)
-path("m4", 0.3, (min(MAIN) - 2.5, Y_EF), (RIGHT + 4, Y_EF))
-path("m4", 0.3, (min(REPLICA) - 2.5, Y_EFR), (RIGHT + 4, Y_EFR))
+path("m5", 0.3, (min(MAIN) - 2.5, Y_EF), (RIGHT + 4, Y_EF))
+path("m5", 0.3, (min(REPLICA) - 2.5, Y_EFR), (RIGHT + 4, Y_EFR))
 device("ptap1", 0.78, Y_TIE, w="%gu" % (60.5 - 0.78), l="0.78u")
 
 # follower cascodes above the sinks
@@ -333,13 +349,13 @@ path("m3", 0.3, (g2_x, 63.0), (g2_x, Y_G2))
 path("m3", 0.3, (g2r_x, 64.5), (g2r_x, Y_G2R))
 path("m2", 0.3, (RIGHT + 4, Y_G2), (g2_x + 0.15, Y_G2))
 path("m2", 0.3, (RIGHT + 4, Y_G2R), (g2r_x + 0.15, Y_G2R))
-via(g2r_x, Y_G2R, "m2", "m3")
 
 # bias lines down the right side of the array
 via(58.5, feeds[0].center().y, "m1", "m3")
 path("m3", 0.3, (58.5, feeds[0].center().y), (58.5, 17.5), (79.23, 17.5))
-path("m3", 0.3, (57.5, 66.0), (57.5, Y_MC1 + 0.565))
+path("m3", 0.3, (57.5, 66.0), (57.5, Y_VCAS1))
 via(57.5, Y_MC1 + 0.565, "m2", "m3")
+via(57.5, Y_VCAS1, "m2", "m3")
 via(56.0, Y_MC2 + 12.7, "m2", "m3")
 path("m3", 0.3, (56.0, Y_MC2 + 12.7), (56.0, 15.79), (71.5, 15.79))
 
@@ -349,7 +365,8 @@ box("poly", x, Y_MC1 + 0.34, x + 0.64, Y_MC1 + 0.79)
 box("cont", x + 0.36, Y_MC1 + 0.485, x + 0.52, Y_MC1 + 0.645)
 box("m1", x + 0.29, Y_MC1 + 0.415, x + 0.59, Y_MC1 + 0.715)
 via(x + 0.44, Y_MC1 + 0.565, "m1", "m2")
-path("m2", 0.3, (x + 0.44, Y_MC1 + 0.565), (85.565, Y_MC1 + 0.565))
+path("m2", 0.3, (x + 0.44, Y_MC1 + 0.565), (57.5, Y_MC1 + 0.565))
+path("m2", 0.3, (57.5, Y_VCAS1), (85.565, Y_VCAS1))
 
 # collector loads: main, replica in two units, dummies at both ends
 rc_dummy, rc, rc2, rc1, rc_dummy2 = [shapes(device("rppd", x, 16.07, w="1u", l="8.8u"), "m1") for x in (65.0, 67.0, 69.0, 71.0, 73.0)]
@@ -368,21 +385,16 @@ for pad in (rc[0], rc1[0]):
     via(pad.center().x, pad.center().y, "m1", "m3")
 
 # bias: the core's reference diode and feed, the collector bleeds, the cascode reference
-bias = [device("nmosHV", x, 23.0 - w, w="%gu" % w, l="1u", ng=1) for x, w in ((75.5, 4), (77.7, 4), (79.9, 2), (82.1, 1))]
+bias = [device("nmosHV", x, 18.7, w="4u", l="1u", ng=1) for x in (75.5, 77.7)]
 gates = [gate_contacts(b, side=1) for b in bias]
 box("m1", gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
 box("poly", gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
-(mn0_s, mn0_d), (mn1_s, mn1_d), (mb1_s, mb1_d), (mb1r_s, mb1r_d) = [shapes(b, "m1") for b in bias]
-for source in (mn0_s, mn1_s, mb1_s, mb1r_s):
+(mn0_s, mn0_d), (mn1_s, mn1_d) = [shapes(b, "m1") for b in bias]
+for source in (mn0_s, mn1_s):
     box("m1", source.left, 15.3, source.right, source.bottom)
 box("m1", mn0_d.left, mn0_d.top, mn0_d.right, gates[0].top)
 box("m1", mn1_d.left, 17.3, mn1_d.right, mn1_d.bottom)
 via(mn1_d.center().x, 17.5, "m1", "m3")
-via(mb1_d.center().x, Y_X1, "m1", "m2")
-box("m1", mb1r_d.left, Y_X1R - 0.15, mb1r_d.right, mb1r_d.bottom)
-via(mb1r_d.center().x, Y_X1R, "m1", "m2")
-path("m2", 0.3, (RIGHT + 4, Y_X1), (mb1_d.center().x, Y_X1))
-path("m2", 0.3, (RIGHT + 4, Y_X1R), (mb1r_d.center().x, Y_X1R))
 via(53.9, Y_SINK - 0.44, "m1", "m2")
 path("m2", 0.3, (53.9, Y_SINK - 0.44), (64.5, Y_SINK - 0.44))
 via(64.5, Y_SINK - 0.44, "m2", "m3")
@@ -393,8 +405,7 @@ gate = gate_contacts(md1, side=1)
 source, drain = shapes(md1, "m1")
 box("m1", drain.left, drain.top, drain.right, gate.top)
 box("m1", gate.left, gate.bottom, drain.right, gate.top)
-box("m1", gate.left, gate.top, gate.right, Y_MC1 + 0.715)
-via(gate.center().x, Y_MC1 + 0.565, "m1", "m2")
+via(gate.center().x, Y_VCAS1, "m1", "m2")
 device("npn13G2", 91.0, 19.5, Nx=1)
 box("m1", source.left, 20.51, source.right, source.bottom)
 box("m1", source.left, 20.51, 91.0, 20.75)
@@ -404,57 +415,59 @@ via(95.0, 19.5, "m1", "m2")
 box("m1", 94.85, 15.3, 95.15, 19.5)
 
 # follower bases and the range capacitors, leaving on the right edge
-cs_top, cs_bottom = capacitor(65.6, 28.1, 18)
-csr_top, csr_bottom = capacitor(85.4, 27.6, 12.7)
+# The replica's capacitors take the column next to the array, to keep its follower output short.
+csr_top, csr_bottom = capacitor(65.6, 28.6, 12.7)
+cs_top, cs_bottom = capacitor(80.1, 28.6, 18)
 path("m2", 0.3, (RIGHT + 4, Y_B2), (WIDTH, Y_B2))
 path("m2", 0.3, (RIGHT + 4, Y_B2R), (WIDTH, Y_B2R))
-box("tm1", 70.0, 26.0, 71.64, cs_top.bottom + 0.3)
-via(70.82, Y_B2, "m2", "tm1")
-box("tm1", 88.0, 24.4, 89.64, csr_top.bottom + 0.3)
-via(88.82, Y_B2R, "m2", "tm1")
-mcs = device("nmosHV", 86.0, 41.3, w="10u", l="0.45u", ng=2)
-mcsr = device("nmosHV", 89.5, 41.3, w="5u", l="0.45u", ng=1)
+box("tm1", 85.0, Y_B2 - 0.9, 86.64, cs_top.bottom + 0.3)
+via(85.82, Y_B2, "m2", "tm1")
+box("tm1", 70.0, Y_B2R - 0.9, 71.64, csr_top.bottom + 0.3)
+via(70.82, Y_B2R, "m2", "tm1")
+mcs = device("nmosHV", 66.5, 42.6, w="10u", l="0.45u", ng=2)
+mcsr = device("nmosHV", 70.0, 42.6, w="5u", l="0.45u", ng=1)
 lo_caps = gate_contacts(mcs)
 box("m1", lo_caps.left, lo_caps.bottom, 99.45, lo_caps.top)
 gate_contacts(mcsr)
 for switch in (mcs, mcsr):
     for source in shapes(switch, "m1")[0::2]:
-        box("m1", source.left, source.top, source.right, 46.8)
-box("m1", 86.07, 46.5, WIDTH - 0.4, 46.8)
+        box("m1", source.left, source.top, source.right, 48.1)
+box("m1", 66.5, 47.8, WIDTH - 0.4, 48.1)
 drain = shapes(mcs, "m1")[1]
-via(drain.center().x, 45.8, "m1", "m2")
-path("m2", 0.3, (drain.center().x, 45.8), (83.9, 45.8))
-via(83.9, 45.8, "m2", "m5")
+via(drain.center().x, 45.0, "m1", "m2")
+path("m2", 0.3, (drain.center().x, 45.0), (79.8, 45.0))
+via(79.8, 45.0, "m2", "m5")
 drain = shapes(mcsr, "m1")[1]
-via(drain.center().x, 41.6, "m1", "m2")
-path("m2", 0.3, (drain.center().x, 41.6), (drain.center().x, 40.6))
-via(drain.center().x, 40.6, "m2", "m5")
+via(drain.center().x, 43.0, "m1", "m2")
+path("m2", 0.3, (drain.center().x, 43.0), (drain.center().x, 41.6))
+via(drain.center().x, 41.6, "m2", "m5")
 
 # cascode gate capacitors to the follower outputs
-cg2_top, cg2_bottom = capacitor(65.6, 47.9, 18)
-cg2r_top, cg2r_bottom = capacitor(85.4, 47.6, 12.7)
-box("tm1", 60.9, Y_G2 - 0.82, cg2_top.left + 1, Y_G2 + 0.82)
-via(g2_x, Y_G2, "m2", "tm1")
-box("tm1", 90.9, cg2r_top.top - 0.3, 92.54, 69.09)
-box("tm1", 63.7, 67.45, 92.54, 69.09)
-via(64.5, 68.27, "m3", "tm1")
-path("m3", 0.3, (64.5, 68.27), (64.5, 64.5), (g2r_x, 64.5))
+cg2r_top, cg2r_bottom = capacitor(65.6, 48.4, 12.7)
+cg2_top, cg2_bottom = capacitor(80.1, 48.4, 18)
+box("tm1", 63.35, Y_G2R - 0.82, cg2r_top.left + 1, Y_G2R + 0.82)
+via(g2r_x, Y_G2R, "m2", "tm1")
+box("tm1", 90.9, cg2_top.top - 0.3, 92.54, 69.59)
+box("tm1", 60.9, 67.95, 92.54, 69.59)
+via(g2_x, 68.77, "m3", "tm1")
+path("m3", 0.3, (g2_x, 68.77), (g2_x, 63.0))
+via(g2_x, Y_G2, "m2", "m3")
 via(62.05, rs2[0].center().y, "m1", "m3")
 path("m3", 0.3, (62.05, rs2[0].center().y), (62.05, Y_EF))
-via(62.05, Y_EF, "m3", "m4")
+via(62.05, Y_EF, "m3", "m5")
 via(63.45, rs2r[0].center().y, "m1", "m3")
 path("m3", 0.3, (63.45, rs2r[0].center().y), (63.45, Y_EFR))
-via(63.45, Y_EFR, "m3", "m4")
-path("m4", 0.3, (RIGHT + 4, Y_EF), (62.05, Y_EF))
-path("m4", 0.3, (RIGHT + 4, Y_EFR), (63.45, Y_EFR))
-via(59.2, Y_EF, "m3", "m4")
-path("m3", 0.3, (59.2, Y_EF), (59.2, 50.0))
-via(59.2, 50.0, "m3", "m4")
-path("m4", 0.3, (59.2, 50.0), (65.3, 50.0))
-via(65.3, 50.0, "m4", "m5")
-via(60.2, Y_EFR, "m3", "m4")
-path("m3", 0.3, (60.2, Y_EFR), (60.2, 47.0), (92.5, 47.0), (92.5, 47.3))
-via(92.5, 47.3, "m3", "m5")
+via(63.45, Y_EFR, "m3", "m5")
+path("m5", 0.3, (RIGHT + 4, Y_EF), (62.05, Y_EF))
+path("m5", 0.3, (RIGHT + 4, Y_EFR), (63.45, Y_EFR))
+via(60.2, Y_EF, "m3", "m5")
+path("m3", 0.3, (60.2, Y_EF), (60.2, 47.45), (85.0, 47.45), (85.0, 48.1))
+via(85.0, 48.1, "m3", "m5")
+via(59.2, Y_EFR, "m3", "m5")
+path("m3", 0.3, (59.2, Y_EFR), (59.2, 50.5))
+via(59.2, 50.5, "m3", "m4")
+path("m4", 0.3, (59.2, 50.5), (65.3, 50.5))
+via(65.3, 50.5, "m4", "m5")
 
 # range control
 via(lo.left + 0.15, lo.center().y, "m1", "m3")
@@ -470,7 +483,7 @@ via(0.39, Y_Q1, "m1", "m2")
 
 # ports
 for layer, name, x, y in (("m2", "VDD", 20.0, Y_MC2 + 12.7), ("m1", "VSS", 0.39, 35.0), ("m2", "IN", 0.3, Y_IN),
-                          ("m3", "INR", 0.3, Y_SHIELD), ("m4", "EF", 58.0, Y_EF), ("m4", "EFR", 58.0, Y_EFR),
+                          ("m3", "INR", 0.3, Y_SHIELD), ("m5", "EF", 58.0, Y_EF), ("m5", "EFR", 58.0, Y_EFR),
                           ("m4", "EFL", 10.0, rf1[0].center().y), ("m4", "EFRL", 15.0, 8.2),
                           ("m2", "B2", WIDTH - 0.3, Y_B2), ("m2", "B2R", WIDTH - 0.3, Y_B2R), ("m3", "LO", 60.0, 1.2),
                           ("m1", "IB_CORE", 30.0, Y_SINK - 0.44)):
