@@ -16,11 +16,6 @@ VU2 U2_S 0 0
 .control
 set num_threads=1
 
-* collector current of Q1 at this corner
-op
-let ic_q1_ma = (@q.xafe.xtop.xcore.xstage.xq1a.qnpn13g2[ic] + @q.xafe.xtop.xcore.xstage.xq1b.qnpn13g2[ic] + @q.xafe.xtop.xcore.xstage.xq1c.qnpn13g2[ic] + @q.xafe.xtop.xcore.xstage.xq1d.qnpn13g2[ic]) * 1e3
-print ic_q1_ma
-
 * input-referred noise
 noise v(outp,outn) ipd dec 40 100k 600meg
 * ngspice gives the integrated totals as rms values, not as powers.
