@@ -22,9 +22,9 @@ VU2 U2_S 0 pwl(0 0 {tmode+8u} 0 {tmode+8.0001u} {modes*vddd} {tmode+12u} {modes*
 
 .control
 set num_threads=1
-save xafe.xtop.xcore.xstage.x1 xafe.xtop.xcore.xstage.x2 xafe.ef xafe.efr xafe.xtop.xcore.xrep.x1 xafe.xtop.xcore.xrep.x2
+save xafe.xtop.xcore.x1 xafe.xtop.xcore.x2 xafe.ef xafe.efr xafe.xtop.xcore.x1r xafe.xtop.xcore.x2r
 save xafe.xtop.xpost.xa xafe.xtop.xpost.ea xafe.xtop.xpost.xb xafe.xtop.xpost.eb xafe.xtop.xcore.q1ref
-save xafe.xtop.xinj.raillow xafe.xtop.xinj.dump xafe.xtop.xcore.xstage.g2 xafe.xtop.b2 vdd xafe.xtop.lo
+save xafe.xtop.xinj.raillow xafe.xtop.xinj.dump xafe.xtop.xcore.g2 xafe.xtop.b2 vdd xafe.xtop.lo
 
 * power-up without and with 500 uA of light; mode changes and a 0 to 500 uA step; a 500 to 0 uA step;
 * 600 uA peak-to-peak data on 300 uA
@@ -71,11 +71,11 @@ while run < 5
     tran 10p 135n 0 10p
   end
 
-  meas tran vce_q1 max v(xafe.xtop.xcore.xstage.x1)
-  let vce_q2_wave = v(xafe.xtop.xcore.xstage.x2) - v(xafe.ef)
+  meas tran vce_q1 max v(xafe.xtop.xcore.x1)
+  let vce_q2_wave = v(xafe.xtop.xcore.x2) - v(xafe.ef)
   meas tran vce_q2 max vce_q2_wave
-  meas tran vce_r1 max v(xafe.xtop.xcore.xrep.x1)
-  let vce_r2_wave = v(xafe.xtop.xcore.xrep.x2) - v(xafe.efr)
+  meas tran vce_r1 max v(xafe.xtop.xcore.x1r)
+  let vce_r2_wave = v(xafe.xtop.xcore.x2r) - v(xafe.efr)
   meas tran vce_r2 max vce_r2_wave
   let vce_pa_wave = v(xafe.xtop.xpost.xa) - v(xafe.xtop.xpost.ea)
   meas tran vce_pa max vce_pa_wave
@@ -112,11 +112,11 @@ while run < 5
   print vce_max_v
 
   * least collector-base voltage of the follower and the pair, and the cascode feed's headroom, once biased
-  let vcb_q2_min_wave = v(xafe.xtop.xcore.xstage.x2) - v(xafe.xtop.b2)
+  let vcb_q2_min_wave = v(xafe.xtop.xcore.x2) - v(xafe.xtop.b2)
   meas tran vcb_q2_min min vcb_q2_min_wave from=$&from
   let vcb_pair_min_wave = v(xafe.xtop.xpost.xa) - v(xafe.xtop.b2)
   meas tran vcb_pair_min min vcb_pair_min_wave from=$&from
-  let vsd_feed_min_wave = v(vdd) - v(xafe.xtop.xcore.xstage.g2)
+  let vsd_feed_min_wave = v(vdd) - v(xafe.xtop.xcore.g2)
   meas tran vsd_feed_min min vsd_feed_min_wave from=$&from
   meas tran vgs_max_v max v(xafe.xtop.lo)
   let run = run + 1

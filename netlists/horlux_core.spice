@@ -6,12 +6,12 @@
 .subckt horlux_core VDD VSS IN INR EF EFL EFR EFRL B2 B2R LO IB_CORE
 
 * main stage and its legs
-XSTAGE VDD VSS IN EF B2 VCAS1 IB_CORE VBP input_stage
+XSTAGE VDD VSS IN EF B2 VCAS1 IB_CORE VBP X1 X2 G2 input_stage
 XLEGS IN EFL SW VSS feedback
 XRANGE EFL SW B2 LO VSS range_switch
 
 * replica
-XREP VDD VSS INR EFR EFRL B2R LO VCAS1 IB_CORE VBP replica
+XREP VDD VSS INR EFR EFRL B2R LO VCAS1 IB_CORE VBP X1R X2R replica
 
 * bias from IB_CORE
 XMN0 IB_CORE IB_CORE VSS VSS sg13_hv_nmos w=4u l=1u  $ reference diode and sink gate line, 0.2 V overdrive

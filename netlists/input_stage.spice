@@ -1,4 +1,4 @@
-.subckt input_stage VDD VSS IN EF B2 VCAS1 VBN VBP
+.subckt input_stage VDD VSS IN EF B2 VCAS1 VBN VBP X1 X2 G2
 
 * common emitter with cascode
 * Q1 and Q2 are four single-emitter devices each, because the kit's mismatch draws one

@@ -1,4 +1,4 @@
-.subckt replica VDD VSS INR EFR EFRL B2R LO VCAS1 VBN VBP
+.subckt replica VDD VSS INR EFR EFRL B2R LO VCAS1 VBN VBP X1 X2
 
 * input capacitance, half the photodiode's with its 15 ps
 XRM INR CM VSS rppd w=2u l=0.5u                   $ 100 Ohm, copies the photodiode's series resistance
