@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all layout link check test signoff clean
+.PHONY: all layout picture link check test signoff clean
 
 all: layout link
 
@@ -13,6 +13,10 @@ layout: build/layout/horlux_core.gds
 build/layout/horlux_core.gds: layout/horlux_core.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/horlux_core.py $@
+
+# The picture is committed for the README, so it is remade only on request.
+picture: build/layout/horlux_core.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/horlux_core.png
 
 link: ctrl-rtl layout
 	signoff sim signoff/horlux.toml link --corner tt
