@@ -46,15 +46,16 @@ def shapes(placed, layer):
     return sorted(found, key=lambda b: (round(b.left, 3), round(b.bottom, 3)))
 
 
+# The kit's via stack leaves the metals between its ends below their minimum area, so they get a pad.
 def via(x, y, bottom, top_layer, pad=0.38):
-    """kit via stack, with pads on the metals between its ends for their minimum area"""
     device("via_stack", x, y, b_layer=KIT_METALS[bottom], t_layer=KIT_METALS[top_layer], vn_columns=1, vn_rows=1)
     for layer in METALS[METALS.index(bottom) + 1:METALS.index(top_layer)]:
         box(layer, x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
 
 
+# The kit's MOS draws no gate contact: a poly bar beyond the active on one side of the device's own frame
+# (-1 below, 1 above), a contact on each finger, and Metal1 over the contacts, which is returned.
 def gate_contacts(placed, side=-1):
-    """poly bar beyond the active on one side of the device's own frame, a contact on each finger, Metal1 over them"""
     cell, trans = placed
     own = (cell, db.DTrans())
     active = max(shapes(own, "activ"), key=lambda b: b.area())
@@ -87,6 +88,7 @@ Y_SINK = Y_Q2 + 4.4
 Y_TIE = Y_SINK + 10.85
 Y_MC2 = Y_TIE + 1.6
 LEFT, RIGHT = min(LIVE) - 3.9, max(LIVE) + 3.9
+WIDTH, HEIGHT = 100.58, 70.78
 
 # input transistors
 # A dummy npn13G2 has its three terminals joined on Metal1 and sits on VSS.
@@ -109,7 +111,7 @@ for x in REPLICA:
 # cascodes of the input transistors
 Y_X1R, Y_X1, Y_VCAS1 = Y_Q1 + 1.9, Y_Q1 + 3.3, Y_Q1 + 4.4
 for x in LIVE:
-    mc1 = device("nmosHV", x + 3.5, Y_MC1, rotation=1, w="7u", l="0.45u", ng=1)
+    device("nmosHV", x + 3.5, Y_MC1, rotation=1, w="7u", l="0.45u", ng=1)
     box("m1", x - 0.25, Y_Q1 + 1.01, x + 0.25, Y_MC1 + 0.23)
     via(x, Y_X1 if x in MAIN else Y_X1R, "m1", "m2")
 box("poly", LEFT + 0.2, Y_MC1 + 0.34, RIGHT - 0.2, Y_MC1 + 0.79)
@@ -237,7 +239,6 @@ for x in (rf1[1].center().x, rf2[1].center().x):
 for x in IN_BRANCHES[1::2]:
     path("m2", 0.3, (x, Y_IN), (x, Y_PADS + 0.1))
     via(x, Y_PADS + 0.1, "m2", "m5")
-WIDTH, HEIGHT = 100.58, 70.78
 device("ptap1", 0.78, Y_SHIELD - 0.39, w="%gu" % (WIDTH - 1.56), l="0.78u")
 edges = [0.2] + [e for x in IN_BRANCHES for e in (x - 0.55, x + 0.55)] + [WIDTH - 1.0]
 for start, end in zip(edges[0::2], edges[1::2]):
