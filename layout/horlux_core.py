@@ -385,7 +385,7 @@ box("m1", 70.35, rc1[1].bottom, rc1[1].right, rc1[1].top)
 for pad in (rc[0], rc1[0]):
     via(pad.center().x, pad.center().y, "m1", "m3")
 
-# bias: the core's reference diode and feed, the collector bleeds, the cascode reference
+# bias: the core's reference diode and feed, the cascode reference
 bias = [device("nmosHV", x, 18.7, w="4u", l="1u", ng=1) for x in (75.5, 77.7)]
 gates = [gate_contacts(b, side=1) for b in bias]
 box("m1", gates[0].left, gates[0].bottom, gates[-1].right, gates[0].top)
