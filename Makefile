@@ -1,7 +1,8 @@
 SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+PYTHON_EXE ?= python3
 
-.PHONY: all link check test signoff clean
+.PHONY: all link check test layout-rules signoff clean
 
 all: link
 
@@ -13,6 +14,9 @@ link: ctrl-rtl
 test: ctrl-rtl ctrl-test
 	python3 -m pytest -q tests
 
+layout-rules: build/layout/horlux_core.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/horlux_core.gds
+
 signoff: ctrl-rtl
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "CPU time of each bench, all its runs:"
@@ -22,7 +26,7 @@ signoff: ctrl-rtl
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending
 
-check: test signoff
+check: test layout-rules signoff
 
 benches/prbs7.spice: horlux/prbs.py
 	python3 -m horlux.prbs > $@

@@ -1,13 +1,13 @@
 import argparse
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
 # Layer numbers are those of the layer table in "SG13G2 Layout Rules" (section 2, Layer Table), which the
 # kit's KLayout layer properties repeat. Only the drawing purposes take part, so pins, fillers and the
-# Activ mask purpose (added by the foundry) are left out.
+# Activ mask purpose (which is added at mask generation) are left out.
 ACTIV = (1, 0)
 NSD = (7, 0)
 NSD_BLOCK = (7, 21)
@@ -55,6 +55,10 @@ class LayoutError(Exception):
     pass
 
 
+def plural(count, word):
+    return f"{count} {word}{'' if count == 1 else 's'}"
+
+
 @dataclass
 class Result:
     name: str
@@ -66,11 +70,6 @@ class Result:
     ran: bool = True
     drawn: bool = True
     note: str = ""
-    places: list = field(default_factory=list)
-
-    @property
-    def passed(self):
-        return self.ran and self.violations == 0
 
     def line(self):
         text = f"{self.name:7s} {self.description}: "
@@ -78,7 +77,7 @@ class Result:
             return text + f"cannot run, {self.note}"
         if not self.drawn:
             return text + "not drawn"
-        text += f"{self.violations} violation{'' if self.violations == 1 else 's'}, "
+        text += f"{plural(self.violations, 'violation')}, "
         if self.worst is None:
             return text + self.note
         layer = f" on {self.layer}" if self.layer else ""
@@ -98,7 +97,7 @@ def load(path, cell_name=None):
         return layout, cell
     tops = layout.top_cells()
     if len(tops) != 1:
-        names = ", ".join(top.name for top in tops) or "none"
+        names = ", ".join(top.name for top in tops[:4]) + (", ..." if len(tops) > 4 else "") or "none"
         raise LayoutError(f"{path} has {len(tops)} top cells ({names}): give --cell")
     return layout, tops[0]
 
@@ -111,7 +110,8 @@ def shapes(layout, cell, layer):
 
 
 def circle(radius):
-    # vertices lie on the circle, so the reach is never overstated; one lies on each axis
+    # Vertices lie on the circle, so the reach is never overstated, and one lies on each axis, so a
+    # distance along an axis is exact.
     return db.Polygon([
         db.Point(round(radius * math.cos(2 * math.pi * k / CIRCLE_POINTS)),
                  round(radius * math.sin(2 * math.pi * k / CIRCLE_POINTS)))
@@ -137,7 +137,7 @@ def farthest(areas, ties, low, high, dbu):
             high = middle
         else:
             low, remainder = middle, left
-    where = remainder.bbox().center().to_dtype(dbu)
+    where = next(remainder.each()).bbox().center().to_dtype(dbu)
     return high * dbu, (where.x, where.y)
 
 
@@ -150,11 +150,14 @@ def latchup(layout, cell):
         return result
 
     # derived layers of "SG13G2 Layout Rules", section 4.2 (Special Layer Configuration)
-    extent = db.Region(cell.bbox().enlarged(1000, 1000))
+    extent = db.Region(cell.bbox())
     wells = shapes(layout, cell, NWELL) + shapes(layout, cell, PWELL_BLOCK)
     pwell = (extent - wells) + shapes(layout, cell, PWELL)
     blocked = shapes(layout, cell, PSD) + shapes(layout, cell, NSD_BLOCK)
     nsd = (extent - blocked) + shapes(layout, cell, NSD)
+
+    # Every portion of N+Activ in PWell is judged, as LU.b words it, while a substrate tie counts only
+    # where its P+Activ lies wholly inside PWell.
     nplus = (activ & nsd & pwell).merged()
     ties = (activ & shapes(layout, cell, PSD)).merged().inside(pwell)
 
@@ -177,8 +180,29 @@ def latchup(layout, cell):
     return result
 
 
-def longest(edge, wide_edges):
-    return max((piece.length() for piece in (db.Edges([edge]) & wide_edges).each()), default=0)
+def along(edge):
+    """The line that an edge lies on, and where the edge starts and ends along it."""
+    dx, dy = edge.dx(), edge.dy()
+    step = math.gcd(dx, dy)
+    dx, dy = dx // step, dy // step
+    if dx < 0 or (dx == 0 and dy < 0):
+        dx, dy = -dx, -dy
+    line = (dx, dy, dx * edge.p1.y - dy * edge.p1.x)
+    ends = sorted((dx * edge.p1.x + dy * edge.p1.y, dx * edge.p2.x + dy * edge.p2.y))
+    return line, ends[0], ends[1], math.hypot(dx, dy)
+
+
+def index_lines(edges):
+    index = {}
+    for edge in edges.each():
+        line, start, end, _ = along(edge)
+        index.setdefault(line, []).append((start, end))
+    return index
+
+
+def longest(edge, index):
+    line, start, end, scale = along(edge)
+    return max((min(end, last) - max(start, first) for first, last in index.get(line, [])), default=0) / scale
 
 
 def wide_spacing(layout, cell, rule):
@@ -201,7 +225,7 @@ def wide_spacing(layout, cell, rule):
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
             continue
-        wide_edges = wide.edges() & metal.edges()
+        wide_edges = index_lines((wide.edges() & metal.edges()).merged())
 
         pairs = metal.space_check(round(search / dbu), False, db.Metrics.Projection, None, None, None, True)
         for pair in pairs.each():
@@ -248,8 +272,8 @@ def main(argv=None):
     violations = sum(result.violations for result in results)
     stalled = sum(not result.ran for result in results)
     verdict = "pass" if violations == 0 and stalled == 0 else "fail"
-    print(f"layout rules: {verdict} on {cell.name}, {violations} violations, "
-          f"{stalled} checks that could not run")
+    print(f"layout rules: {verdict} on {cell.name}, {plural(violations, 'violation')}, "
+          f"{plural(stalled, 'check')} that could not run")
     return 0 if verdict == "pass" else 1
 
 
