@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture link check test layout-rules signoff clean
+.PHONY: all layout picture link check test layout-rules signoff q1-current clean
 
 all: layout link
 
@@ -37,6 +37,12 @@ signoff: ctrl-rtl layout
 	@grep -v '^#' signoff/pending
 
 check: test layout-rules signoff
+
+# The noise bench cannot name Q1 in the extracted core, so its current is read from the schematic.
+q1-current:
+	@mkdir -p build/q1
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/q1/
+	cd build/q1 && PDK=ihp-sg13g2 ngspice -b ../../benches/q1_current.sp | grep '^ic_q1_ma'
 
 benches/prbs7.spice: horlux/prbs.py
 	python3 -m horlux.prbs > $@
