@@ -209,8 +209,8 @@ def capacitor(x, y, size):
 
 rf1_dummy, rf1, rf1b, rf1a, rf1_dummy2 = resistors([2.0, 4.0, 6.0, 8.0, 10.0], w="1u", l="9.45u")
 rf2_dummy, rf2, rf2b, rf2a, rf2_dummy2 = resistors([23.6, 28.45, 33.3, 38.15, 43.0], w="4u", l="2.6u")
-cf1_top, cf1_bottom = capacitor(12.6, 9.3, 4)
-cf1r_top, cf1r_bottom = capacitor(18.4, 9.9, 3.4)
+cf1_top, cf1_bottom = capacitor(12.1, 8.3, 5)
+cf1r_top, cf1r_bottom = capacitor(18.9, 9.1, 4.2)
 cf2_top, cf2_bottom = capacitor(47.6, 4.3, 9)
 cf2r_top, cf2r_bottom = capacitor(58.4, 6.94, 6.36)
 msw = device("nmosHV", 24.3, 2.2, w="40u", l="0.45u", ng=8)
@@ -294,11 +294,11 @@ via(48.82, 1.2, "m4", "tm1")
 path("m4", 0.3, (x, 2.7), (x, 1.2), (48.82, 1.2))
 
 # follower side of the replica legs
-box("tm1", 19.3, 7.4, 20.94, cf1r_top.bottom + 0.2)
-via(20.12, 8.2, "m4", "tm1")
+box("tm1", 19.3, 6.4, 20.94, cf1r_top.bottom + 0.2)
+via(20.12, 7.2, "m4", "tm1")
 x = rf1a[1].center().x
 via(x, rf1a[1].center().y, "m1", "m4")
-path("m4", 0.3, (x, rf1a[1].center().y), (x, 8.2), (strips_replica[1].center().x, 8.2), (strips_replica[1].center().x, 6.6))
+path("m4", 0.3, (x, rf1a[1].center().y), (x, 7.2), (strips_replica[1].center().x, 7.2), (strips_replica[1].center().x, 6.6))
 via(strips_replica[1].center().x, 6.6, "m2", "m4")
 
 # switched side of the replica legs
@@ -485,7 +485,7 @@ via(0.39, Y_Q1, "m1", "m2")
 # ports
 for layer, name, x, y in (("m2", "VDD", 20.0, Y_MC2 + 12.7), ("m1", "VSS", 0.39, 35.0), ("m2", "IN", 0.3, Y_IN),
                           ("m3", "INR", 0.3, Y_SHIELD), ("m5", "EF", 58.0, Y_EF), ("m5", "EFR", 58.0, Y_EFR),
-                          ("m4", "EFL", 10.0, rf1[0].center().y), ("m4", "EFRL", 15.0, 8.2),
+                          ("m4", "EFL", 10.0, rf1[0].center().y), ("m4", "EFRL", 15.0, 7.2),
                           ("m2", "B2", WIDTH - 0.3, Y_B2), ("m2", "B2R", WIDTH - 0.3, Y_B2R), ("m3", "LO", 60.0, 1.2),
                           ("m1", "IB_CORE", 30.0, Y_SINK - 0.44)):
     label(layer, name, x, y)

@@ -27,7 +27,7 @@ XCG2 G2 EFR cap_cmim w=12.7u l=12.7u              $ 0.25 pF, half of the main on
 * feedback legs at twice the resistance
 XRF1A EFRL RF1 VSS rppd w=1u l=9.45u              $ two main R_F1 units in series
 XRF1B RF1 INR VSS rppd w=1u l=9.45u               $ two main R_F1 units in series
-XCF1 EFRL INR cap_cmim w=3.4u l=3.4u            $ 17 fF, sets the replica loop near 60 degrees
+XCF1 EFRL INR cap_cmim w=4.2u l=4.2u             $ 27 fF, the replica loop's margin with the extracted wiring
 XRF2A SW RF2 VSS rppd w=4u l=2.6u                 $ two main R_F2 units in series
 XRF2B RF2 INR VSS rppd w=4u l=2.6u                $ two main R_F2 units in series
 XCF2 SW INR cap_cmim w=6.36u l=6.36u              $ 60 fF, half of the main lead capacitor
