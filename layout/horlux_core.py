@@ -88,7 +88,7 @@ Y_SINK = Y_Q2 + 4.4
 Y_TIE = Y_SINK + 10.85
 Y_MC2 = Y_TIE + 1.6
 LEFT, RIGHT = min(LIVE) - 3.9, max(LIVE) + 3.9
-WIDTH, HEIGHT = 100.58, 70.78
+WIDTH, HEIGHT = 107.58, 72.78
 
 # input transistors
 # A dummy npn13G2 has its three terminals joined on Metal1 and sits on VSS.
@@ -417,41 +417,43 @@ box("m1", 94.85, 15.3, 95.15, 19.5)
 
 # follower bases and the range capacitors, leaving on the right edge
 # The replica's capacitors take the column next to the array, to keep its follower output short.
-csr_top, csr_bottom = capacitor(65.6, 28.6, 12.7)
-cs_top, cs_bottom = capacitor(80.1, 28.6, 18)
+csr_top, csr_bottom = capacitor(65.6, 28.6, 15.6)
+cs_top, cs_bottom = capacitor(83.2, 28.6, 22)
 path("m2", 0.3, (RIGHT + 4, Y_B2), (WIDTH, Y_B2))
 path("m2", 0.3, (RIGHT + 4, Y_B2R), (WIDTH, Y_B2R))
-box("tm1", 85.0, Y_B2 - 0.9, 86.64, cs_top.bottom + 0.3)
-via(85.82, Y_B2, "m2", "tm1")
+box("tm1", 88.1, Y_B2 - 0.9, 89.74, cs_top.bottom + 0.3)
+via(88.92, Y_B2, "m2", "tm1")
 box("tm1", 70.0, Y_B2R - 0.9, 71.64, csr_top.bottom + 0.3)
 via(70.82, Y_B2R, "m2", "tm1")
-mcs = device("nmosHV", 66.5, 42.6, w="10u", l="0.45u", ng=2)
-mcsr = device("nmosHV", 70.0, 42.6, w="5u", l="0.45u", ng=1)
+mcs = device("nmosHV", 66.5, 46.2, w="10u", l="0.45u", ng=2)
+mcsr = device("nmosHV", 70.0, 46.2, w="5u", l="0.45u", ng=1)
 lo_caps = gate_contacts(mcs)
-box("m1", lo_caps.left, lo_caps.bottom, 99.45, lo_caps.top)
+box("m1", lo_caps.left, lo_caps.bottom, WIDTH - 1.13, lo_caps.top)
 gate_contacts(mcsr)
 for switch in (mcs, mcsr):
     for source in shapes(switch, "m1")[0::2]:
-        box("m1", source.left, source.top, source.right, 48.1)
-box("m1", 66.5, 47.8, WIDTH - 0.4, 48.1)
+        box("m1", source.left, source.top, source.right, 51.75)
+box("m1", 66.5, 51.45, WIDTH - 0.4, 51.75)
 drain = shapes(mcs, "m1")[1]
-via(drain.center().x, 45.0, "m1", "m2")
-path("m2", 0.3, (drain.center().x, 45.0), (79.8, 45.0))
-via(79.8, 45.0, "m2", "m5")
+x = cs_bottom.left + 0.3
+via(drain.center().x, 48.6, "m1", "m2")
+path("m2", 0.3, (drain.center().x, 48.6), (x, 48.6))
+via(x, 48.6, "m2", "m5")
 drain = shapes(mcsr, "m1")[1]
-via(drain.center().x, 43.0, "m1", "m2")
-path("m2", 0.3, (drain.center().x, 43.0), (drain.center().x, 41.6))
-via(drain.center().x, 41.6, "m2", "m5")
+y = csr_bottom.top - 0.3
+via(drain.center().x, 46.6, "m1", "m2")
+path("m2", 0.3, (drain.center().x, 46.6), (drain.center().x, y))
+via(drain.center().x, y, "m2", "m5")
 
 # cascode gate capacitors to the follower outputs
-cg2r_top, cg2r_bottom = capacitor(65.6, 48.4, 12.7)
-cg2_top, cg2_bottom = capacitor(80.1, 48.4, 18)
+cg2r_top, cg2r_bottom = capacitor(65.6, 52.6, 12.7)
+cg2_top, cg2_bottom = capacitor(83.2, 52.6, 18)
 box("tm1", 63.35, Y_G2R - 0.82, cg2r_top.left + 1, Y_G2R + 0.82)
 via(g2r_x, Y_G2R, "m2", "tm1")
-box("tm1", 90.9, cg2_top.top - 0.3, 92.54, 69.59)
-box("tm1", 60.9, 67.95, 92.54, 69.59)
-via(g2_x, 68.77, "m3", "tm1")
-path("m3", 0.3, (g2_x, 68.77), (g2_x, 63.0))
+y = cg2_top.top + 0.52
+box("tm1", 60.9, y - 0.82, cg2_top.left + 2, y + 0.82)
+via(g2_x, y, "m3", "tm1")
+path("m3", 0.3, (g2_x, y), (g2_x, 63.0))
 via(g2_x, Y_G2, "m2", "m3")
 via(62.05, rs2[0].center().y, "m1", "m3")
 path("m3", 0.3, (62.05, rs2[0].center().y), (62.05, Y_EF))
@@ -462,18 +464,19 @@ via(63.45, Y_EFR, "m3", "m5")
 path("m5", 0.3, (RIGHT + 4, Y_EF), (62.05, Y_EF))
 path("m5", 0.3, (RIGHT + 4, Y_EFR), (63.45, Y_EFR))
 via(60.2, Y_EF, "m3", "m5")
-path("m3", 0.3, (60.2, Y_EF), (60.2, 47.45), (85.0, 47.45), (85.0, 48.1))
-via(85.0, 48.1, "m3", "m5")
+x, y = cg2_bottom.left + 0.3, cg2_bottom.bottom + 0.3
+path("m3", 0.3, (60.2, Y_EF), (60.2, 51.6), (x, 51.6), (x, y))
+via(x, y, "m3", "m5")
 via(59.2, Y_EFR, "m3", "m5")
-path("m3", 0.3, (59.2, Y_EFR), (59.2, 50.5))
-via(59.2, 50.5, "m3", "m4")
-path("m4", 0.3, (59.2, 50.5), (65.3, 50.5))
-via(65.3, 50.5, "m4", "m5")
+path("m3", 0.3, (59.2, Y_EFR), (59.2, y))
+via(59.2, y, "m3", "m4")
+path("m4", 0.3, (59.2, y), (65.3, y))
+via(65.3, y, "m4", "m5")
 
 # range control
 via(lo.left + 0.15, lo.center().y, "m1", "m3")
-path("m3", 0.3, (lo.left + 0.15, lo.center().y), (lo.left + 0.15, 1.2), (99.3, 1.2), (99.3, lo_caps.center().y))
-via(99.3, lo_caps.center().y, "m1", "m3")
+path("m3", 0.3, (lo.left + 0.15, lo.center().y), (lo.left + 0.15, 1.2), (WIDTH - 1.28, 1.2), (WIDTH - 1.28, lo_caps.center().y))
+via(WIDTH - 1.28, lo_caps.center().y, "m1", "m3")
 
 # substrate ring
 device("ptap1", 0, 0, w="%gu" % WIDTH, l="0.78u")

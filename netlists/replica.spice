@@ -35,5 +35,5 @@ XCF2 SW INR cap_cmim w=6.36u l=6.36u              $ 60 fF, half of the main lead
 * range switch and low-range compensation at half size
 XMSW EFRL LO SW VSS sg13_hv_nmos w=20u l=0.45u ng=4  $ half of the main switch
 XMCS CS LO VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 $ half of the main one
-XCS B2R CS cap_cmim w=12.7u l=12.7u               $ 245 fF, half of the main one
+XCS B2R CS cap_cmim w=15.6u l=15.6u               $ 365 fF, half the main area
 .ends replica
