@@ -445,6 +445,18 @@ via(drain.center().x, 46.6, "m1", "m2")
 path("m2", 0.3, (drain.center().x, 46.6), (drain.center().x, y))
 via(drain.center().x, y, "m2", "m5")
 
+# high-range capacitors at the follower bases, below the base lines and tied to the shield row
+# The main strap runs on into the range capacitor's top plate, which lies too close for TopMetal1 to stop short of it.
+cb2_top, cb2_bottom = capacitor(96.175, 20.95, 3.65)
+cb2r_top, cb2r_bottom = capacitor(101.7, 22.0, 2.6)
+for top_plate, bottom_plate, line, end in ((cb2_top, cb2_bottom, Y_B2, cs_top.bottom + 0.3),
+                                          (cb2r_top, cb2r_bottom, Y_B2R, Y_B2R + 0.82)):
+    x = top_plate.center().x
+    box("tm1", x - 0.82, top_plate.top - 0.3, x + 0.82, end)
+    via(x, line, "m2", "tm1")
+    box("m5", x - 0.3, Y_SHIELD, x + 0.3, bottom_plate.bottom)
+    via(x, Y_SHIELD, "m1", "m5")
+
 # cascode gate capacitors to the follower outputs
 cg2r_top, cg2r_bottom = capacitor(65.6, 52.6, 12.7)
 cg2_top, cg2_bottom = capacitor(83.2, 52.6, 18)

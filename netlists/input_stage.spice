@@ -19,6 +19,9 @@ XQ2D X2 B2 EF VSS npn13G2 Nx=1                    $ one of four
 XMC2 VDD G2 X2 VSS sg13_hv_nmos w=40u l=0.45u ng=4   $ 50 times the reference diode
 XMS2 EF VBN VSS VSS sg13_hv_nmos w=200u l=1u ng=20   $ 1 mA sink, 50 times the core's diode
 
+* high-range compensation at the follower base
+XCB2 B2 VSS cap_cmim w=3.65u l=3.65u              $ 20 fF, margin at a small cost in bandwidth
+
 * follower cascode reference
 XMP2 G2 VBP VDD VDD sg13_hv_pmos w=8u l=1u        $ 20 uA feed
 XMD2 G2 G2 S2 VSS sg13_hv_nmos w=0.8u l=0.45u     $ same current density as XMC2

@@ -18,6 +18,9 @@ XQ2B X2 B2R EFR VSS npn13G2 Nx=1                  $ one of two
 XMC2 VDD G2 X2 VSS sg13_hv_nmos w=20u l=0.45u ng=2   $ half of the main cascode
 XMS2 EFR VBN VSS VSS sg13_hv_nmos w=100u l=1u ng=10  $ 0.5 mA sink
 
+* high-range compensation at the follower base
+XCB2 B2R VSS cap_cmim w=2.6u l=2.6u               $ 10 fF, half the main area
+
 * follower cascode reference
 XMP2 G2 VBP VDD VDD sg13_hv_pmos w=8u l=1u        $ 20 uA feed
 XMD2 G2 G2 S2 VSS sg13_hv_nmos w=0.8u l=0.45u     $ same current density as XMC2
