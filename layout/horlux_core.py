@@ -88,7 +88,7 @@ Y_SINK = Y_Q2 + 4.4
 Y_TIE = Y_SINK + 10.85
 Y_MC2 = Y_TIE + 1.6
 LEFT, RIGHT = min(LIVE) - 3.9, max(LIVE) + 3.9
-WIDTH, HEIGHT = 100.58, 70.78
+WIDTH, HEIGHT = 107.58, 72.78
 
 # input transistors
 # A dummy npn13G2 has its three terminals joined on Metal1 and sits on VSS.
@@ -209,8 +209,8 @@ def capacitor(x, y, size):
 
 rf1_dummy, rf1, rf1b, rf1a, rf1_dummy2 = resistors([2.0, 4.0, 6.0, 8.0, 10.0], w="1u", l="9.45u")
 rf2_dummy, rf2, rf2b, rf2a, rf2_dummy2 = resistors([23.6, 28.45, 33.3, 38.15, 43.0], w="4u", l="2.6u")
-cf1_top, cf1_bottom = capacitor(12.6, 9.3, 4)
-cf1r_top, cf1r_bottom = capacitor(18.4, 9.9, 3.4)
+cf1_top, cf1_bottom = capacitor(12.1, 8.3, 5)
+cf1r_top, cf1r_bottom = capacitor(18.9, 9.1, 4.2)
 cf2_top, cf2_bottom = capacitor(47.6, 4.3, 9)
 cf2r_top, cf2r_bottom = capacitor(58.4, 6.94, 6.36)
 msw = device("nmosHV", 24.3, 2.2, w="40u", l="0.45u", ng=8)
@@ -294,11 +294,11 @@ via(48.82, 1.2, "m4", "tm1")
 path("m4", 0.3, (x, 2.7), (x, 1.2), (48.82, 1.2))
 
 # follower side of the replica legs
-box("tm1", 19.3, 7.4, 20.94, cf1r_top.bottom + 0.2)
-via(20.12, 8.2, "m4", "tm1")
+box("tm1", 19.3, 6.4, 20.94, cf1r_top.bottom + 0.2)
+via(20.12, 7.2, "m4", "tm1")
 x = rf1a[1].center().x
 via(x, rf1a[1].center().y, "m1", "m4")
-path("m4", 0.3, (x, rf1a[1].center().y), (x, 8.2), (strips_replica[1].center().x, 8.2), (strips_replica[1].center().x, 6.6))
+path("m4", 0.3, (x, rf1a[1].center().y), (x, 7.2), (strips_replica[1].center().x, 7.2), (strips_replica[1].center().x, 6.6))
 via(strips_replica[1].center().x, 6.6, "m2", "m4")
 
 # switched side of the replica legs
@@ -417,41 +417,55 @@ box("m1", 94.85, 15.3, 95.15, 19.5)
 
 # follower bases and the range capacitors, leaving on the right edge
 # The replica's capacitors take the column next to the array, to keep its follower output short.
-csr_top, csr_bottom = capacitor(65.6, 28.6, 12.7)
-cs_top, cs_bottom = capacitor(80.1, 28.6, 18)
+csr_top, csr_bottom = capacitor(65.6, 28.6, 15.6)
+cs_top, cs_bottom = capacitor(83.2, 28.6, 22)
 path("m2", 0.3, (RIGHT + 4, Y_B2), (WIDTH, Y_B2))
 path("m2", 0.3, (RIGHT + 4, Y_B2R), (WIDTH, Y_B2R))
-box("tm1", 85.0, Y_B2 - 0.9, 86.64, cs_top.bottom + 0.3)
-via(85.82, Y_B2, "m2", "tm1")
+box("tm1", 88.1, Y_B2 - 0.9, 89.74, cs_top.bottom + 0.3)
+via(88.92, Y_B2, "m2", "tm1")
 box("tm1", 70.0, Y_B2R - 0.9, 71.64, csr_top.bottom + 0.3)
 via(70.82, Y_B2R, "m2", "tm1")
-mcs = device("nmosHV", 66.5, 42.6, w="10u", l="0.45u", ng=2)
-mcsr = device("nmosHV", 70.0, 42.6, w="5u", l="0.45u", ng=1)
+mcs = device("nmosHV", 66.5, 46.2, w="10u", l="0.45u", ng=2)
+mcsr = device("nmosHV", 70.0, 46.2, w="5u", l="0.45u", ng=1)
 lo_caps = gate_contacts(mcs)
-box("m1", lo_caps.left, lo_caps.bottom, 99.45, lo_caps.top)
+box("m1", lo_caps.left, lo_caps.bottom, WIDTH - 1.13, lo_caps.top)
 gate_contacts(mcsr)
 for switch in (mcs, mcsr):
     for source in shapes(switch, "m1")[0::2]:
-        box("m1", source.left, source.top, source.right, 48.1)
-box("m1", 66.5, 47.8, WIDTH - 0.4, 48.1)
+        box("m1", source.left, source.top, source.right, 51.75)
+box("m1", 66.5, 51.45, WIDTH - 0.4, 51.75)
 drain = shapes(mcs, "m1")[1]
-via(drain.center().x, 45.0, "m1", "m2")
-path("m2", 0.3, (drain.center().x, 45.0), (79.8, 45.0))
-via(79.8, 45.0, "m2", "m5")
+x = cs_bottom.left + 0.3
+via(drain.center().x, 48.6, "m1", "m2")
+path("m2", 0.3, (drain.center().x, 48.6), (x, 48.6))
+via(x, 48.6, "m2", "m5")
 drain = shapes(mcsr, "m1")[1]
-via(drain.center().x, 43.0, "m1", "m2")
-path("m2", 0.3, (drain.center().x, 43.0), (drain.center().x, 41.6))
-via(drain.center().x, 41.6, "m2", "m5")
+y = csr_bottom.top - 0.3
+via(drain.center().x, 46.6, "m1", "m2")
+path("m2", 0.3, (drain.center().x, 46.6), (drain.center().x, y))
+via(drain.center().x, y, "m2", "m5")
+
+# high-range capacitors at the follower bases, below the base lines and tied to the shield row
+# The main strap runs on into the range capacitor's top plate, which lies too close for TopMetal1 to stop short of it.
+cb2_top, cb2_bottom = capacitor(96.175, 20.95, 3.65)
+cb2r_top, cb2r_bottom = capacitor(101.7, 22.0, 2.6)
+for top_plate, bottom_plate, line, end in ((cb2_top, cb2_bottom, Y_B2, cs_top.bottom + 0.3),
+                                          (cb2r_top, cb2r_bottom, Y_B2R, Y_B2R + 0.82)):
+    x = top_plate.center().x
+    box("tm1", x - 0.82, top_plate.top - 0.3, x + 0.82, end)
+    via(x, line, "m2", "tm1")
+    box("m5", x - 0.3, Y_SHIELD, x + 0.3, bottom_plate.bottom)
+    via(x, Y_SHIELD, "m1", "m5")
 
 # cascode gate capacitors to the follower outputs
-cg2r_top, cg2r_bottom = capacitor(65.6, 48.4, 12.7)
-cg2_top, cg2_bottom = capacitor(80.1, 48.4, 18)
+cg2r_top, cg2r_bottom = capacitor(65.6, 52.6, 12.7)
+cg2_top, cg2_bottom = capacitor(83.2, 52.6, 18)
 box("tm1", 63.35, Y_G2R - 0.82, cg2r_top.left + 1, Y_G2R + 0.82)
 via(g2r_x, Y_G2R, "m2", "tm1")
-box("tm1", 90.9, cg2_top.top - 0.3, 92.54, 69.59)
-box("tm1", 60.9, 67.95, 92.54, 69.59)
-via(g2_x, 68.77, "m3", "tm1")
-path("m3", 0.3, (g2_x, 68.77), (g2_x, 63.0))
+y = cg2_top.top + 0.52
+box("tm1", 60.9, y - 0.82, cg2_top.left + 2, y + 0.82)
+via(g2_x, y, "m3", "tm1")
+path("m3", 0.3, (g2_x, y), (g2_x, 63.0))
 via(g2_x, Y_G2, "m2", "m3")
 via(62.05, rs2[0].center().y, "m1", "m3")
 path("m3", 0.3, (62.05, rs2[0].center().y), (62.05, Y_EF))
@@ -462,18 +476,19 @@ via(63.45, Y_EFR, "m3", "m5")
 path("m5", 0.3, (RIGHT + 4, Y_EF), (62.05, Y_EF))
 path("m5", 0.3, (RIGHT + 4, Y_EFR), (63.45, Y_EFR))
 via(60.2, Y_EF, "m3", "m5")
-path("m3", 0.3, (60.2, Y_EF), (60.2, 47.45), (85.0, 47.45), (85.0, 48.1))
-via(85.0, 48.1, "m3", "m5")
+x, y = cg2_bottom.left + 0.3, cg2_bottom.bottom + 0.3
+path("m3", 0.3, (60.2, Y_EF), (60.2, 51.6), (x, 51.6), (x, y))
+via(x, y, "m3", "m5")
 via(59.2, Y_EFR, "m3", "m5")
-path("m3", 0.3, (59.2, Y_EFR), (59.2, 50.5))
-via(59.2, 50.5, "m3", "m4")
-path("m4", 0.3, (59.2, 50.5), (65.3, 50.5))
-via(65.3, 50.5, "m4", "m5")
+path("m3", 0.3, (59.2, Y_EFR), (59.2, y))
+via(59.2, y, "m3", "m4")
+path("m4", 0.3, (59.2, y), (65.3, y))
+via(65.3, y, "m4", "m5")
 
 # range control
 via(lo.left + 0.15, lo.center().y, "m1", "m3")
-path("m3", 0.3, (lo.left + 0.15, lo.center().y), (lo.left + 0.15, 1.2), (99.3, 1.2), (99.3, lo_caps.center().y))
-via(99.3, lo_caps.center().y, "m1", "m3")
+path("m3", 0.3, (lo.left + 0.15, lo.center().y), (lo.left + 0.15, 1.2), (WIDTH - 1.28, 1.2), (WIDTH - 1.28, lo_caps.center().y))
+via(WIDTH - 1.28, lo_caps.center().y, "m1", "m3")
 
 # substrate ring
 device("ptap1", 0, 0, w="%gu" % WIDTH, l="0.78u")
@@ -485,7 +500,7 @@ via(0.39, Y_Q1, "m1", "m2")
 # ports
 for layer, name, x, y in (("m2", "VDD", 20.0, Y_MC2 + 12.7), ("m1", "VSS", 0.39, 35.0), ("m2", "IN", 0.3, Y_IN),
                           ("m3", "INR", 0.3, Y_SHIELD), ("m5", "EF", 58.0, Y_EF), ("m5", "EFR", 58.0, Y_EFR),
-                          ("m4", "EFL", 10.0, rf1[0].center().y), ("m4", "EFRL", 15.0, 8.2),
+                          ("m4", "EFL", 10.0, rf1[0].center().y), ("m4", "EFRL", 15.0, 7.2),
                           ("m2", "B2", WIDTH - 0.3, Y_B2), ("m2", "B2R", WIDTH - 0.3, Y_B2R), ("m3", "LO", 60.0, 1.2),
                           ("m1", "IB_CORE", 30.0, Y_SINK - 0.44)):
     label(layer, name, x, y)
