@@ -27,6 +27,15 @@ noise v(outp,outn) ipd dec 40 100k 600meg
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 print in_rms_na
+
+* differential output noise
+* The band runs to 20 GHz, far past the 1.6 GHz bandwidth and the post-amplifier's pole, so it
+* holds all the noise that a step record of the tester sees. This is the size of the noise in
+* the tester's noisy test record.
+noise v(outp,outn) ipd dec 20 100k 20g
+setplot noise4
+let out_rms_mv = onoise_total * 1e3
+print out_rms_mv
 shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -4,6 +4,7 @@ import sys
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import optimize
 
 from horlux.records import RecordError, checked_record, print_figure, read_wrdata, run_post, signoff_dir
 
@@ -81,11 +82,6 @@ def _window_line(time, value, start, stop, at):
     return offset, slope
 
 
-def _uniform(time, value, start, stop, step):
-    grid = np.arange(start, stop, step)
-    return grid, np.interp(grid, time, value)
-
-
 def measure(time, voltage, edges, level1=None, level2=None, settle=None, width=None, guard=None,
             resolution=None):
     """Transimpedance and bandwidth from output steps at two injector levels.
@@ -95,9 +91,19 @@ def measure(time, voltage, edges, level1=None, level2=None, settle=None, width=N
     both evaluated at the edge, so the DC loop's droop cancels to first order.
     Steps are taken in the direction of the current change, so rising and
     falling edges both count, and averaged per level. The transimpedance is
-    (dV2 - dV1)/(I2 - I1), which drops any step common to both levels. The
-    bandwidth is the -3 dB point of the transform of the differentiated step
-    response, the mean response at level 2 less that at level 1 per ampere.
+    (dV2 - dV1)/(I2 - I1), which drops any step common to both levels.
+
+    The bandwidth comes from step responses aligned on the output, not on
+    the mark, because rising and falling commands reach the output with
+    different latencies and an average over a fixed mark is a comb filter.
+    The latency of each direction of the current is where the difference
+    of its two levels crosses half its step. The aligned responses of every
+    edge are combined by least squares into the response to one ampere, or,
+    where a part that does not scale with the level stands out of the
+    noise, the difference of the levels is taken instead. A two-pole step
+    response with a delay is fitted to the early part, so the front end's
+    noise, which a transform of the whole window would take in, moves the
+    figure little.
     """
     time, voltage = checked_record(time, voltage)
     if len(edges) < 4:
@@ -125,7 +131,7 @@ def measure(time, voltage, edges, level1=None, level2=None, settle=None, width=N
     resolution = float(np.median(np.diff(time))) if resolution is None else resolution
 
     oriented = {level1: [], level2: []}
-    responses = {level1: [], level2: []}
+    fitted = []
     for edge in edges:
         size = abs(edge.step)
         level = level1 if math.isclose(size, level1, rel_tol=1e-6) else (
@@ -135,47 +141,146 @@ def measure(time, voltage, edges, level1=None, level2=None, settle=None, width=N
         sign = math.copysign(1.0, edge.step)
         before, before_slope = _window_line(time, voltage, edge.time - guard - width, edge.time - guard, edge.time)
         after, _ = _window_line(time, voltage, edge.time + settle, edge.time + settle + width, edge.time)
-        oriented[level].append(sign * (after - before))
-        grid, segment = _uniform(time, voltage, edge.time - guard, edge.time + settle + width, resolution)
-        baseline = before + before_slope * (grid - edge.time)
-        responses[level].append(sign * (segment - baseline))
+        step = sign * (after - before)
+        oriented[level].append(step)
+        line = np.polynomial.Polynomial([before - before_slope * edge.time, before_slope])
+        fitted.append((edge, level, sign, line, step))
 
     step1 = float(np.mean(oriented[level1]))
     step2 = float(np.mean(oriented[level2]))
     transimpedance = (step2 - step1) / (level2 - level1)
 
-    length = min(len(r) for group in responses.values() for r in group)
-    response = (np.mean([r[:length] for r in responses[level2]], axis=0)
-                - np.mean([r[:length] for r in responses[level1]], axis=0)) / (level2 - level1)
     try:
-        return Result(transimpedance, step_bandwidth(response, resolution, transimpedance), step1, step2, len(edges))
+        bandwidth = _aligned_bandwidth(time, voltage, fitted, (level1, level2), settle, width, guard, resolution)
     except RecordError as error:
         return Result(transimpedance, None, step1, step2, len(edges), str(error))
+    return Result(transimpedance, bandwidth, step1, step2, len(edges))
 
 
-def step_bandwidth(response, resolution, final):
-    """-3 dB frequency of a sampled step response, from the transform of its derivative.
+def _half_crossing(grid, response, final):
+    """First time on grid at which response reaches half of final."""
+    rise = response / final - 0.5
+    over = np.flatnonzero(rise >= 0)
+    if over.size == 0:
+        raise RecordError("the output never crosses half its step within the window")
+    k = over[0]
+    if k == 0:
+        raise RecordError("the output is past half its step before the edge's window")
+    return grid[k - 1] - rise[k - 1] * (grid[k] - grid[k - 1]) / (rise[k] - rise[k - 1])
 
-    The magnitude is taken against the final value, the settled step, so the
-    droop of a slow high-pass inside the window does not shift the figure.
+
+def _aligned_bandwidth(time, voltage, fitted, levels, settle, width, guard, resolution):
+    low, high = levels
+
+    def response(edge, sign, line, grid):
+        moment = edge.time + grid
+        return sign * (np.interp(moment, time, voltage) - line(moment))
+
+    # latency of each direction, from the difference of its levels, in which
+    # any part common to both levels cancels
+    window = np.arange(-guard, settle, resolution)
+    latency = {}
+    for direction in (1.0, -1.0):
+        group = {level: [item for item in fitted if item[2] == direction and item[1] == level] for level in levels}
+        if not group[low] or not group[high]:
+            raise RecordError("every direction of the current needs edges at both levels")
+        mean = {level: np.mean([response(edge, sign, line, window) for edge, _, sign, line, _ in group[level]], axis=0)
+                for level in levels}
+        final = np.mean([item[4] for item in group[high]]) - np.mean([item[4] for item in group[low]])
+        if final == 0:
+            raise RecordError("the two levels give the same step")
+        latency[direction] = _half_crossing(window, mean[high] - mean[low], final)
+
+    grid = np.arange(-guard - min(latency.values()), settle + width - max(latency.values()), resolution)
+    responses = {level: [] for level in levels}
+    finals = {level: [] for level in levels}
+    for edge, level, sign, line, step in fitted:
+        responses[level].append(response(edge, sign, line, grid + latency[sign]))
+        finals[level].append(step)
+    mean = {level: np.mean(responses[level], axis=0) for level in levels}
+    scatter = {level: np.var(responses[level], axis=0, ddof=1) / len(responses[level]) for level in levels}
+    count = {level: len(responses[level]) for level in levels}
+
+    # every edge weighted by its level, and the difference of the levels
+    total = sum(count[level] * level * level for level in levels)
+    weighted = sum(count[level] * level * mean[level] for level in levels) / total
+    weighted_final = sum(level * sum(finals[level]) for level in levels) / total
+    difference = (mean[high] - mean[low]) / (high - low)
+    difference_final = (np.mean(finals[high]) - np.mean(finals[low])) / (high - low)
+    settled = settle - max(latency.values())
+    rise = _rise_time(grid, weighted / weighted_final, settled)
+
+    # The weighted response is about three times quieter than the difference, but it keeps any part of the
+    # response that does not scale with the level. It is used unless that part stands out of the noise.
+    common = (high * mean[low] - low * mean[high]) / (high - low)
+    common_scatter = (high * high * scatter[low] + low * low * scatter[high]) / (high - low) ** 2
+    inside = (grid >= -2 * rise) & (grid <= 10 * rise)
+    if np.sum(common[inside] ** 2) > 4 * np.sum(common_scatter[inside]):
+        return fit_bandwidth(grid, difference, difference_final, settled)
+    return fit_bandwidth(grid, weighted, weighted_final, settled)
+
+
+def _rise_time(time, shape, settled):
+    before = np.flatnonzero((time < 0) & (shape < 0.1))
+    after = np.flatnonzero((time > 0) & (shape > 0.9))
+    if before.size == 0 or after.size == 0:
+        raise RecordError("step response does not span 10 to 90 % within the window")
+    rise = time[after[0]] - time[before[-1]]
+    if settled < 4 * rise:
+        raise RecordError(f"step response rises in {rise:.3g} s and the window calls it settled "
+                          f"{settled:.3g} s after its edge, so its 3 dB point is not resolved")
+    return rise
+
+
+def two_pole_step(time, omega, damping):
+    """Unit step response of omega^2/(s^2 + 2 damping omega s + omega^2), zero before time 0."""
+    since = np.clip(time, 0, None)
+    root = complex(damping * damping - 1) ** 0.5
+    if abs(root) < 1e-6:
+        value = 1 - (1 + omega * since) * np.exp(-omega * since)
+    else:
+        first, second = omega * (-damping + root), omega * (-damping - root)
+        value = np.real(1 + (second * np.exp(first * since) - first * np.exp(second * since)) / (first - second))
+    return np.where(time > 0, value, 0.0)
+
+
+def two_pole_bandwidth(omega, damping):
+    """-3 dB frequency in Hz of the two-pole response."""
+    shape = 1 - 2 * damping * damping
+    return omega * math.sqrt(shape + math.sqrt(shape * shape + 1)) / (2 * math.pi)
+
+
+def fit_bandwidth(time, response, final, settled):
+    """-3 dB frequency of a step response of the given final value, sampled on time with its half-step crossing at 0.
+
+    A two-pole response with a delay and a gain is fitted from two rise times
+    before the crossing to ten after it. Four rise times must pass between
+    the crossing and settled, the time after it from which the record counts
+    the response as settled, or the 3 dB point is not resolved.
     """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
     if final == 0 or not math.isfinite(final):
         raise RecordError("no step to measure a bandwidth from")
-    impulse = np.diff(np.concatenate([[0.0], np.asarray(response) / final]))
-    span = impulse.size * resolution
-    points = 1 << int(math.ceil(math.log2(max(impulse.size, 1 / (resolution * 1e6)))))
-    magnitude = np.abs(np.fft.rfft(impulse, points))
-    frequency = np.fft.rfftfreq(points, resolution)
-    start = np.searchsorted(frequency, 4 / span)
-    below = np.flatnonzero(magnitude[start:] < 1 / math.sqrt(2))
-    if below.size == 0:
-        raise RecordError("step response never falls 3 dB within the record's resolution")
-    index = start + below[0]
-    if index == start:
-        raise RecordError("step response is already 3 dB down at the window's lowest frequency")
-    f0, f1 = frequency[index - 1], frequency[index]
-    m0, m1 = magnitude[index - 1], magnitude[index]
-    return float(f0 + (1 / math.sqrt(2) - m0) * (f1 - f0) / (m1 - m0))
+    shape = response / final
+
+    rise = _rise_time(time, shape, settled)
+    inside = (time >= -2 * rise) & (time <= 10 * rise)
+    scaled = time[inside] / rise
+    target = shape[inside]
+
+    def residual(parameters):
+        omega, damping, delay, gain = math.exp(parameters[0]), math.exp(parameters[1]), parameters[2], parameters[3]
+        return gain * two_pole_step(scaled - delay, omega, damping) - target
+
+    # normalised to the rise time, so every parameter is near one
+    start = [math.log(2.2), 0.0, -0.5, 1.0]
+    low = [math.log(2.2) - 4, math.log(0.2), -2.0, 0.5]
+    high = [math.log(2.2) + 4, math.log(20.0), 0.0, 1.5]
+    solution = optimize.least_squares(residual, start, bounds=(low, high))
+    if not solution.success:
+        raise RecordError(f"the step response fit did not converge ({solution.message})")
+    return two_pole_bandwidth(math.exp(solution.x[0]) / rise, math.exp(solution.x[1]))
 
 
 def photodiode_reference(path):

@@ -14,6 +14,11 @@ CASES = Path(__file__).resolve().parent / "cases"
 LEVEL_TIME = 320e-9
 START = 400e-9
 MARK_LEAD = 0.3e-9
+BENCH_LEVEL_TIME = 16e-9
+
+# out_rms_mv of the noise bench at tt, the differential output noise from 100 kHz to 20 GHz
+OUTPUT_NOISE = 1.40e-3
+NOISE_CORNER = 2e9
 
 
 def one_pole(t, f3db):
@@ -29,19 +34,32 @@ def butterworth(t, f3db):
     return np.where(t > 0, value, 0.0)
 
 
-def sequence(first, second, repeats=4):
+def sequence(first, second, repeats=4, level_time=LEVEL_TIME):
     """Pulse currents in the controller's order: off, first, off, second, repeated."""
     schedule = []
     for repeat in range(repeats):
-        base = START + 4 * repeat * LEVEL_TIME
-        schedule += [(base, first), (base + LEVEL_TIME, 0.0),
-                     (base + 2 * LEVEL_TIME, second), (base + 3 * LEVEL_TIME, 0.0)]
+        base = START + 4 * repeat * level_time
+        schedule += [(base, first), (base + level_time, 0.0),
+                     (base + 2 * level_time, second), (base + 3 * level_time, 0.0)]
     return schedule
 
 
-def record(schedule, transimpedance, response, f3db, droop=5e-6, injection=2e-3, seed=1):
+def output_noise(time, rms, seed):
+    """Gaussian noise of the given rms, shaped by a two-pole Butterworth low-pass at NOISE_CORNER."""
     rng = np.random.default_rng(seed)
-    end = schedule[-1][0] + LEVEL_TIME
+    step = 5e-12
+    grid = np.arange(time[0], time[-1] + step, step)
+    spectrum = np.fft.rfft(rng.standard_normal(grid.size))
+    frequency = np.fft.rfftfreq(grid.size, step)
+    shaped = np.fft.irfft(spectrum / np.sqrt(1 + (frequency / NOISE_CORNER) ** 4), grid.size)
+    return np.interp(time, grid, shaped * rms / np.std(shaped))
+
+
+def record(schedule, transimpedance, response, f3db, droop=5e-6, injection=2e-3, seed=1,
+           rising_lead=MARK_LEAD, falling_lead=MARK_LEAD, noise=0.0, level_time=LEVEL_TIME):
+    """Output and TEST_MARK; a rising current reaches the output rising_lead after its mark, a falling one falling_lead."""
+    rng = np.random.default_rng(seed)
+    end = schedule[-1][0] + level_time
     steps = rng.uniform(5e-12, 15e-12, int(end / 5e-12))
     time = np.cumsum(steps)
     time = time[time < end]
@@ -50,12 +68,14 @@ def record(schedule, transimpedance, response, f3db, droop=5e-6, injection=2e-3,
     current = 0.0
     for edge_time, after in schedule:
         delta = after - current
-        since = time - (edge_time + MARK_LEAD)
+        since = time - (edge_time + (rising_lead if delta > 0 else falling_lead))
         voltage += transimpedance * delta * response(since, f3db) * np.exp(-np.clip(since, 0, None) / droop)
         voltage += math.copysign(injection, delta) * np.exp(-np.clip(since, 0, None) / 50e-12) * (since > 0)
         level = 1.2 if after else 0.0
         mark = np.where(time >= edge_time, level, mark)
         current = after
+    if noise:
+        voltage += output_noise(time, noise, seed + 1)
     return time, voltage, mark
 
 
@@ -207,3 +227,53 @@ def test_unresolved_bandwidth_is_said_and_the_transimpedance_kept(tmp_path):
     assert "3 dB" in result.bandwidth_problem
     resolved = tester.measure(time, voltage, edges, 10e-6, 20e-6, settle=60e-9, width=120e-9, guard=5e-9)
     assert resolved.bandwidth == pytest.approx(700e6, rel=0.03)
+
+
+@pytest.mark.parametrize("rising, falling", [(0.3e-9, 0.8e-9), (0.8e-9, 0.3e-9)])
+@pytest.mark.parametrize("response", [one_pole, butterworth])
+def test_rising_and_falling_latencies_differ(response, rising, falling):
+    time, voltage, mark = record(sequence(10e-6, 20e-6), 3162.0, response, 1.5e9,
+                                 rising_lead=rising, falling_lead=falling)
+    result = tester.measure(time, voltage, tester.mark_edges(time, mark, 10e-6, 20e-6))
+    assert result.transimpedance == pytest.approx(3162.0, rel=0.005)
+    assert result.bandwidth == pytest.approx(1.5e9, rel=0.03)
+
+
+@pytest.mark.parametrize("rising, falling", [(0.9e-9, 1.4e-9), (1.4e-9, 0.9e-9)])
+def test_latencies_differ_at_the_bench_schedule(rising, falling):
+    schedule = sequence(10e-6, 20e-6, repeats=2, level_time=BENCH_LEVEL_TIME)
+    time, voltage, mark = record(schedule, 3162.0, butterworth, 1.5e9, rising_lead=rising, falling_lead=falling,
+                                 level_time=BENCH_LEVEL_TIME)
+    edges = tester.mark_edges(time, mark, 10e-6, 20e-6, pulses=4)
+    result = tester.measure(time, voltage, edges, 10e-6, 20e-6, settle=4e-9, width=10e-9)
+    assert result.transimpedance == pytest.approx(3162.0, rel=0.005)
+    assert result.bandwidth == pytest.approx(1.5e9, rel=0.03)
+
+
+def test_output_noise_at_the_controller_schedule():
+    time, voltage, mark = record(sequence(10e-6, 20e-6), 3162.0, butterworth, 1.5e9,
+                                 rising_lead=0.3e-9, falling_lead=0.8e-9, noise=OUTPUT_NOISE)
+    assert np.std(output_noise(time, OUTPUT_NOISE, 2)) == pytest.approx(OUTPUT_NOISE, rel=0.01)
+    result = tester.measure(time, voltage, tester.mark_edges(time, mark, 10e-6, 20e-6, pulses=8))
+    assert result.transimpedance == pytest.approx(3162.0, rel=0.01)
+    assert result.bandwidth == pytest.approx(1.5e9, rel=0.1)
+
+
+def test_a_direction_without_both_levels_gives_no_bandwidth():
+    schedule = []
+    for repeat in range(4):
+        base = START + 3 * repeat * LEVEL_TIME
+        schedule += [(base, 10e-6), (base + LEVEL_TIME, 20e-6), (base + 2 * LEVEL_TIME, 0.0)]
+    time, voltage, _ = record(schedule, 3162.0, one_pole, 700e6)
+    shifted = [(edge_time + MARK_LEAD, current) for edge_time, current in schedule]
+    result = tester.measure(time, voltage, tester.schedule_edges(shifted), 10e-6, 20e-6)
+    assert result.bandwidth is None
+    assert "both levels" in result.bandwidth_problem
+
+
+@pytest.mark.parametrize("damping, ratio", [(1 / math.sqrt(2), 1.0), (1.0, 0.6436), (0.5, 1.2720)])
+def test_two_pole_bandwidth(damping, ratio):
+    omega = 2 * math.pi * 1e9
+    assert tester.two_pole_bandwidth(omega, damping) == pytest.approx(ratio * 1e9, rel=1e-3)
+    time = np.linspace(0, 20e-9, 20001)
+    assert tester.two_pole_step(time, omega, damping)[-1] == pytest.approx(1.0, abs=1e-6)
