@@ -1,6 +1,6 @@
 Level shifter at the crossing: switching both ways and power-up with VDD first
 
-* ss, -40 C, VDD 3.6 V, VDDD 1.08 V. For the other crossings change the four lines below
+* ss, -40 C, VDD 3.6 V, VDDD 1.08 V. For the other crossings change the five lines below
 * (tt, 27 C, 3.3 V, 1.2 V, cap_typ) or (ff, 85 C, 3.0 V, 1.32 V, cap_bcs).
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
@@ -36,7 +36,8 @@ XCB2 YB2 0 cparasitic c=30f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(A) v(VDD1) v(VDDD1) v(Y1) v(YB1) v(Y2) v(YB2) i(VVDD1) v(x1.q) v(x1.p) v(x1.det)
+save v(A) v(VDD1) v(VDDD1) v(Y1) v(YB1) v(Y2) v(YB2) i(VVDD1) i(VVDDD1) v(x1.q) v(x1.p) v(x1.det) v(x1.set) v(x1.reset)
++ v(x1.setb) v(x1.resetb)
 tran 10p 9u 0 2n
 
 let half_a = vddd_level / 2
@@ -60,10 +61,12 @@ meas tran y_low_v find v(Y1) at=8.9u
 * static supply current with A low and A high
 meas tran idd_low_ua avg i(VVDD1) from=5.5u to=5.9u
 meas tran idd_high_ua avg i(VVDD1) from=7.5u to=7.9u
+meas tran iddd_low_ua avg i(VVDDD1) from=5.5u to=5.9u
+meas tran iddd_high_ua avg i(VVDDD1) from=7.5u to=7.9u
 
-* largest gate-source voltage on the sg13_hv devices (latch nodes, detector, supply)
+* largest voltage across an sg13_hv gate oxide, to VSS or to VDD, over every node that drives one
 let vgs_max_v = vecmax(v(VDD1) - v(x1.q))
-foreach swing vecmax(v(VDD1)-v(x1.p)) vecmax(v(x1.q)) vecmax(v(x1.p)) vecmax(v(x1.det))
+foreach swing vecmax(v(x1.q)) vecmax(v(VDD1)-v(x1.p)) vecmax(v(x1.p)) vecmax(v(x1.det)) vecmax(v(VDD1)-v(x1.det)) vecmax(v(x1.set)) vecmax(v(VDD1)-v(x1.set)) vecmax(v(x1.reset)) vecmax(v(VDD1)-v(x1.reset)) vecmax(v(x1.setb)) vecmax(v(VDD1)-v(x1.setb)) vecmax(v(x1.resetb)) vecmax(v(VDD1)-v(x1.resetb)) vecmax(v(VDD1)-v(VDDD1))
   if $swing gt vgs_max_v
     let vgs_max_v = $swing
   end
@@ -75,9 +78,46 @@ let yb_fall_ns = yb_fall_ns * 1e9
 let yb_rise_ns = yb_rise_ns * 1e9
 let idd_low_ua = -idd_low_ua * 1e6
 let idd_high_ua = -idd_high_ua * 1e6
+let iddd_low_ua = -iddd_low_ua * 1e6
+let iddd_high_ua = -iddd_high_ua * 1e6
 print y_powerup_v yb_powerup_v y_vddd_up_v y_vddd_first_v yb_vddd_first_v
 print y_rise_ns y_fall_ns yb_fall_ns yb_rise_ns y_high_v y_low_v
-print idd_low_ua idd_high_ua vgs_max_v
+let latch_min_v = vecmin(v(x1.q))
+if vecmin(v(x1.p)) lt latch_min_v
+  let latch_min_v = vecmin(v(x1.p))
+end
+print idd_low_ua idd_high_ua iddd_low_ua iddd_high_ua vgs_max_v latch_min_v
+
+* least pull-down width that still switches both ways with 3 sigma mismatch against it
+* The kit's sg13_hv mismatch coefficients are typed in. Each pull-down gets a 3 sigma threshold
+* rise and mobility loss for its area, and the latch PMOS a 3 sigma gain, their threshold shift
+* counted as current at a 2.8 V overdrive.
+let pmos_area = 0.6 * 0.8
+let pmos_gain = 1 + 3 * 0.004 / sqrt(pmos_area) + 2 * 3 * 0.0045 / sqrt(pmos_area) / 2.8
+alter @n.x1.xmp1.nsg13_hv_pmos[factuo] = pmos_gain
+alter @n.x1.xmp2.nsg13_hv_pmos[factuo] = pmos_gain
+* Each run is a new plot, so the widths tried are kept in a control variable.
+set flip_width = 0
+foreach width 0.6 0.8 1.0 1.2 1.4 1.6 2.0 2.4 3.0 4.0
+  if $flip_width = 0
+    let area = $width * 0.45
+    alter @n.x1.xmn1.nsg13_hv_nmos[w] = $width * 1e-6
+    alter @n.x1.xmn2.nsg13_hv_nmos[w] = $width * 1e-6
+    alter @n.x1.xmn1.nsg13_hv_nmos[delvto] = 3 * 0.007 / sqrt(area)
+    alter @n.x1.xmn2.nsg13_hv_nmos[delvto] = 3 * 0.007 / sqrt(area)
+    alter @n.x1.xmn1.nsg13_hv_nmos[factuo] = 1 - 3 * 0.005 / sqrt(area)
+    alter @n.x1.xmn2.nsg13_hv_nmos[factuo] = 1 - 3 * 0.005 / sqrt(area)
+    tran 20p 9u 0 2n
+    meas tran flip_high find v(Y1) at=7.9u
+    meas tran flip_low find v(Y1) at=8.9u
+    if flip_high gt 0.9 * vdd_level
+      if flip_low lt 0.1 * vdd_level
+        set flip_width = $width
+      end
+    end
+  end
+end
+echo "flip_width_um = $flip_width"
 .endc
 
 .end
