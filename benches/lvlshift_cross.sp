@@ -24,8 +24,10 @@ VVDDD2 VDDD2 0 PWL(0 0 0.1u 0 1.1u {vddd_level})
 VA ASRC 0 PWL(0 0 6u 0 6.0001u {vddd_level} 8u {vddd_level} 8.0001u 0)
 RA ASRC A 50
 
-X1 VDD1 0 VDDD1 A Y1 YB1 lvlshift
-X2 VDD2 0 VDDD2 A Y2 YB2 lvlshift
+X1 VDD1 0 VDDD1 DET1 A Y1 YB1 lvlshift
+X2 VDD2 0 VDDD2 DET2 A Y2 YB2 lvlshift
+XD1 VDD1 0 VDDD1 DET1 lvlshift_detector
+XD2 VDD2 0 VDDD2 DET2 lvlshift_detector
 
 * switch gates and wire of the injector
 XCY1 Y1 0 cparasitic c=30f
@@ -36,8 +38,7 @@ XCB2 YB2 0 cparasitic c=30f
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(A) v(VDD1) v(VDDD1) v(Y1) v(YB1) v(Y2) v(YB2) i(VVDD1) i(VVDDD1) v(x1.q) v(x1.p) v(x1.det) v(x1.set) v(x1.reset)
-+ v(x1.setb) v(x1.resetb)
+save v(A) v(VDD1) v(VDDD1) v(Y1) v(YB1) v(Y2) v(YB2) i(VVDD1) i(VVDDD1) v(x1.q) v(x1.p) v(DET1) v(x1.setb) v(x1.resetb)
 tran 10p 9u 0 2n
 
 let half_a = vddd_level / 2
@@ -66,7 +67,7 @@ meas tran iddd_high_ua avg i(VVDDD1) from=7.5u to=7.9u
 
 * largest voltage across an sg13_hv gate oxide, to VSS or to VDD, over every node that drives one
 let vgs_max_v = vecmax(v(VDD1) - v(x1.q))
-foreach swing vecmax(v(x1.q)) vecmax(v(VDD1)-v(x1.p)) vecmax(v(x1.p)) vecmax(v(x1.det)) vecmax(v(VDD1)-v(x1.det)) vecmax(v(x1.set)) vecmax(v(VDD1)-v(x1.set)) vecmax(v(x1.reset)) vecmax(v(VDD1)-v(x1.reset)) vecmax(v(x1.setb)) vecmax(v(VDD1)-v(x1.setb)) vecmax(v(x1.resetb)) vecmax(v(VDD1)-v(x1.resetb)) vecmax(v(VDD1)-v(VDDD1))
+foreach swing vecmax(v(x1.q)) vecmax(v(VDD1)-v(x1.p)) vecmax(v(x1.p)) vecmax(v(DET1)) vecmax(v(VDD1)-v(DET1)) vecmax(v(x1.setb)) vecmax(v(VDD1)-v(x1.setb)) vecmax(v(x1.resetb)) vecmax(v(VDD1)-v(x1.resetb)) vecmax(v(VDD1)-v(VDDD1))
   if $swing gt vgs_max_v
     let vgs_max_v = $swing
   end

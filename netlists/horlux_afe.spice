@@ -17,11 +17,12 @@ XBIAS VDD VSS IBIAS IB_CORE IB_POST IB_DC IB_INJ bias
 XINJ VDD VSS IB_INJ IN INJ_ON UNIT1 UNIT2 LO injector
 
 * level shifters
-XLSR VDD VSS VDDD LO_D LO LOB lvlshift
-XLSI VDD VSS VDDD INJ_ON_D INJ_ON INJ_ONB lvlshift
-XLS1 VDD VSS VDDD UNIT1_D UNIT1 UNIT1B lvlshift
-XLS2 VDD VSS VDDD UNIT2_D UNIT2 UNIT2B lvlshift
-XLSN VDD VSS VDDD RST_N RSTH RSTHB lvlshift
+XLSD VDD VSS VDDD LSDET lvlshift_detector
+XLSR VDD VSS VDDD LSDET LO_D LO LOB lvlshift
+XLSI VDD VSS VDDD LSDET INJ_ON_D INJ_ON INJ_ONB lvlshift
+XLS1 VDD VSS VDDD LSDET UNIT1_D UNIT1 UNIT1B lvlshift
+XLS2 VDD VSS VDDD LSDET UNIT2_D UNIT2 UNIT2B lvlshift
+XLSN VDD VSS VDDD LSDET RST_N RSTH RSTHB lvlshift
 
 * wire loads
 XWOP OUTP VSS cparasitic c=20f                    $ estimated output wiring to the next stage
