@@ -5,25 +5,32 @@ XIOP onb INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1          $ inverter
 XION onb INJ_ON VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1        $ inverter
 XI1P unit1inverted UNIT1 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  $ inverter
 XI1N unit1inverted UNIT1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ inverter
+XT1P unit1passed VSS UNIT1 VDD sg13_hv_pmos w=1u l=0.5u ng=1    $ pass gate with the inverter's delay
+XT1N unit1passed VDD UNIT1 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ pass gate
 XI2P unit2inverted UNIT2 VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1  $ inverter
 XI2N unit2inverted UNIT2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ inverter
+XT2P unit2passed VSS UNIT2 VDD sg13_hv_pmos w=1u l=0.5u ng=1    $ pass gate with the inverter's delay
+XT2N unit2passed VDD UNIT2 VSS sg13_hv_nmos w=0.5u l=0.5u ng=1  $ pass gate
 
 * steering commands, both low while off
+* unitNb passes a pass gate that matches the inverter ahead of unitNon, so the two commands move
+* together and the switch kicks on each steering gate cancel. Without it unitNb led by 0.1 ns,
+* both gates dipped together and pulled about 0.5 fC out of IN ahead of every rising step.
 XG1AP1 g1amid unit1inverted VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1    $ unit1 = nor(unit1inverted, onb)
 XG1AP2 unit1on onb g1amid VDD sg13_hv_pmos w=2u l=0.5u ng=1          $ nor
 XG1AN1 unit1on unit1inverted VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ nor
 XG1AN2 unit1on onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1           $ nor
-XG1BP1 g1bmid UNIT1 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1            $ unit1b = nor(UNIT1, onb)
+XG1BP1 g1bmid unit1passed VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1    $ unit1b = nor(UNIT1, onb)
 XG1BP2 unit1b onb g1bmid VDD sg13_hv_pmos w=2u l=0.5u ng=1           $ nor
-XG1BN1 unit1b UNIT1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1          $ nor
+XG1BN1 unit1b unit1passed VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ nor
 XG1BN2 unit1b onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1            $ nor
 XG2AP1 g2amid unit2inverted VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1    $ unit2 = nor(unit2inverted, onb)
 XG2AP2 unit2on onb g2amid VDD sg13_hv_pmos w=2u l=0.5u ng=1          $ nor
 XG2AN1 unit2on unit2inverted VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ nor
 XG2AN2 unit2on onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1           $ nor
-XG2BP1 g2bmid UNIT2 VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1            $ unit2b = nor(UNIT2, onb)
+XG2BP1 g2bmid unit2passed VDD VDD sg13_hv_pmos w=2u l=0.5u ng=1    $ unit2b = nor(UNIT2, onb)
 XG2BP2 unit2b onb g2bmid VDD sg13_hv_pmos w=2u l=0.5u ng=1           $ nor
-XG2BN1 unit2b UNIT2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1          $ nor
+XG2BN1 unit2b unit2passed VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 $ nor
 XG2BN2 unit2b onb VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1            $ nor
 
 * reference diode and power-down
@@ -65,13 +72,13 @@ XU1A u1feedA IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2
 XU1AC u1common pcasc u1feedA u1feedA sg13_hv_pmos w=12.5u l=1u ng=2   $ cascode for output resistance
 XU1B u1feedB IB_INJ VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
 XU1BC u1common casclow u1feedB u1feedB sg13_hv_pmos w=50u l=1u ng=8   $ cascode
-XU1I IN u1gatein u1common u1common sg13_hv_pmos w=16u l=0.45u ng=4     $ steering to IN
-XU1D dump u1gatedump u1common u1common sg13_hv_pmos w=16u l=0.45u ng=4 $ steering to dump
-XU1IL u1gatein unit1on raillow VSS sg13_hv_nmos w=1u l=0.5u ng=1     $ IN gate low when steered in
-XU1IH u1gatein unit1b railhigh VSS sg13_hv_nmos w=1u l=0.5u ng=1   $ IN gate high otherwise
-XU1DL u1gatedump unit1b raillow VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ dump gate low otherwise
-XU1DH u1gatedump unit1on railhigh VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ dump gate high when steered in
-XU1X IN u1gatedump IN VDD sg13_hv_pmos w=8u l=0.45u ng=2            $ antiphase dummy on IN
+XU1I IN u1gatein u1common u1common sg13_hv_pmos w=8u l=0.45u ng=2      $ steering to IN, leaks 28 nA at 50 uA off
+XU1D dump u1gatedump u1common u1common sg13_hv_pmos w=8u l=0.45u ng=2  $ steering to dump
+XU1IL u1gatein unit1on raillow VSS sg13_hv_nmos w=2u l=0.5u ng=1     $ IN gate low when steered in
+XU1IH u1gatein unit1b railhigh VSS sg13_hv_nmos w=3u l=0.5u ng=1     $ IN gate high otherwise, wider for its body effect
+XU1DL u1gatedump unit1b raillow VSS sg13_hv_nmos w=2u l=0.5u ng=1   $ dump gate low otherwise
+XU1DH u1gatedump unit1on railhigh VSS sg13_hv_nmos w=3u l=0.5u ng=1 $ dump gate high when steered in, as XU1IH
+XU1X IN u1gatedump IN VDD sg13_hv_pmos w=6u l=0.45u ng=1            $ antiphase dummy, also takes up XU1I's channel charge
 XU1PI u1gatein INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1         $ steering gates high while off, no path from IN
 XU1PD u1gatedump INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1       $ steering gates high while off
 
@@ -80,13 +87,13 @@ XU2A u2feedA IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2
 XU2AC u2common pcasc u2feedA u2feedA sg13_hv_pmos w=12.5u l=1u ng=2   $ cascode for output resistance
 XU2B u2feedB IB_INJ VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
 XU2BC u2common casclow u2feedB u2feedB sg13_hv_pmos w=50u l=1u ng=8   $ cascode
-XU2I IN u2gatein u2common u2common sg13_hv_pmos w=16u l=0.45u ng=4     $ steering to IN
-XU2D dump u2gatedump u2common u2common sg13_hv_pmos w=16u l=0.45u ng=4 $ steering to dump
-XU2IL u2gatein unit2on raillow VSS sg13_hv_nmos w=1u l=0.5u ng=1     $ IN gate low when steered in
-XU2IH u2gatein unit2b railhigh VSS sg13_hv_nmos w=1u l=0.5u ng=1   $ IN gate high otherwise
-XU2DL u2gatedump unit2b raillow VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ dump gate low otherwise
-XU2DH u2gatedump unit2on railhigh VSS sg13_hv_nmos w=1u l=0.5u ng=1  $ dump gate high when steered in
-XU2X IN u2gatedump IN VDD sg13_hv_pmos w=8u l=0.45u ng=2            $ antiphase dummy on IN
+XU2I IN u2gatein u2common u2common sg13_hv_pmos w=8u l=0.45u ng=2      $ steering to IN, leaks 28 nA at 50 uA off
+XU2D dump u2gatedump u2common u2common sg13_hv_pmos w=8u l=0.45u ng=2  $ steering to dump
+XU2IL u2gatein unit2on raillow VSS sg13_hv_nmos w=2u l=0.5u ng=1     $ IN gate low when steered in
+XU2IH u2gatein unit2b railhigh VSS sg13_hv_nmos w=3u l=0.5u ng=1     $ IN gate high otherwise, wider for its body effect
+XU2DL u2gatedump unit2b raillow VSS sg13_hv_nmos w=2u l=0.5u ng=1   $ dump gate low otherwise
+XU2DH u2gatedump unit2on railhigh VSS sg13_hv_nmos w=3u l=0.5u ng=1 $ dump gate high when steered in, as XU2IH
+XU2X IN u2gatedump IN VDD sg13_hv_pmos w=6u l=0.45u ng=1            $ antiphase dummy, also takes up XU2I's channel charge
 XU2PI u2gatein INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1         $ steering gates high while off, no path from IN
 XU2PD u2gatedump INJ_ON VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1       $ steering gates high while off
 
