@@ -33,6 +33,7 @@ let edge = zpd_mid - 3
 meas ac bw_pd when zdb=edge fall=last
 let bw_pd_high_mhz = bw_pd / 1e6
 print bw_pd_high_mhz
+echo "$&bw_pd_high_mhz" > bw_pd_high.txt
 tran 20p 165n 0 20p
 linearize
 wrdata tm_high.txt v(outp,outn) v(mark)

@@ -2,6 +2,7 @@ import argparse
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy import optimize
@@ -293,6 +294,23 @@ def photodiode_reference(path):
     return float(np.mean(magnitude))
 
 
+def read_reference_bandwidth(path):
+    """Photodiode-driven bandwidth in Hz from a file that holds one number in MHz."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    fields = path.read_text().split()
+    if len(fields) != 1:
+        raise RecordError(f"{path}: holds {len(fields)} fields, expected one number in MHz")
+    try:
+        value = float(fields[0])
+    except ValueError:
+        raise RecordError(f"{path}: not a number ({fields[0]!r})") from None
+    if not (math.isfinite(value) and value > 0):
+        raise RecordError(f"{path}: {value} MHz is not a bandwidth")
+    return value * 1e6
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m horlux.tester",
@@ -308,6 +326,8 @@ def main(argv=None):
     parser.add_argument("--width", type=float, help="window length, s")
     parser.add_argument("--reference", help="wrdata file of the photodiode-driven transimpedance magnitude at "
                         "mid-band; adds err_RANGE_pct against its mean")
+    parser.add_argument("--bandwidth-reference", help="file holding the photodiode-driven bandwidth in MHz; adds "
+                        "bw_RANGE_error_pct, the step-derived bandwidth's error against it")
     args = parser.parse_args(argv)
 
     def report():
@@ -324,6 +344,12 @@ def main(argv=None):
         if args.reference:
             reference = photodiode_reference(folder / args.reference)
             print_figure(f"err_{args.range}_pct", 100 * (result.transimpedance / reference - 1))
+        if args.bandwidth_reference:
+            reference = read_reference_bandwidth(folder / args.bandwidth_reference)
+            if result.bandwidth is None:
+                raise RecordError(f"no step bandwidth to hold against {args.bandwidth_reference}: "
+                                  f"{result.bandwidth_problem}")
+            print_figure(f"bw_{args.range}_error_pct", 100 * (result.bandwidth / reference - 1))
 
     return run_post(report)
 

@@ -277,3 +277,52 @@ def test_two_pole_bandwidth(damping, ratio):
     assert tester.two_pole_bandwidth(omega, damping) == pytest.approx(ratio * 1e9, rel=1e-3)
     time = np.linspace(0, 20e-9, 20001)
     assert tester.two_pole_step(time, omega, damping)[-1] == pytest.approx(1.0, abs=1e-6)
+
+
+def write_bench_record(folder, rising, falling):
+    schedule = sequence(10e-6, 20e-6, repeats=2, level_time=BENCH_LEVEL_TIME)
+    time, voltage, mark = record(schedule, 3162.0, butterworth, 1.5e9, rising_lead=rising, falling_lead=falling,
+                                 level_time=BENCH_LEVEL_TIME)
+    write_wrdata(folder / "tm_high.txt", time, voltage, mark)
+
+
+def bandwidth_error(folder, reference):
+    (folder / "bw_pd_high.txt").write_text(reference)
+    command = [sys.executable, "-m", "horlux.tester", "--range", "high", "--levels", "10e-6", "20e-6",
+               "--pulses", "4", "--settle", "4e-9", "--width", "10e-9", "--bandwidth-reference", "bw_pd_high.txt",
+               "--dir", str(folder)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("reference", [1500.0, 1875.0, 1250.0])
+def test_bandwidth_error_against_the_photodiode(tmp_path, reference):
+    write_bench_record(tmp_path, 0.9e-9, 1.4e-9)
+    done = bandwidth_error(tmp_path, f"{reference}\n")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    measured = reference * (1 + float(figures["bw_high_error_pct"]) / 100)
+    assert measured == pytest.approx(1500.0, rel=0.03)
+
+
+@pytest.mark.parametrize("reference, message", [(None, "missing"), ("", "0 fields"), ("1.5 GHz\n", "2 fields"),
+                                                ("abc\n", "not a number"), ("-1500\n", "not a bandwidth")])
+def test_bandwidth_reference_refuses_a_missing_or_garbled_file(tmp_path, reference, message):
+    write_bench_record(tmp_path, 0.9e-9, 1.4e-9)
+    if reference is None:
+        command = [sys.executable, "-m", "horlux.tester", "--range", "high", "--levels", "10e-6", "20e-6",
+                   "--pulses", "4", "--settle", "4e-9", "--width", "10e-9", "--bandwidth-reference", "none.txt",
+                   "--dir", str(tmp_path)]
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    else:
+        done = bandwidth_error(tmp_path, reference)
+    assert done.returncode != 0 and message in done.stderr
+
+
+def test_bandwidth_error_fails_without_a_step_bandwidth(tmp_path):
+    write_bench_record(tmp_path, 0.9e-9, 1.4e-9)
+    (tmp_path / "bw_pd_high.txt").write_text("1500\n")
+    command = [sys.executable, "-m", "horlux.tester", "--range", "high", "--levels", "10e-6", "20e-6",
+               "--pulses", "4", "--settle", "1e-9", "--width", "2e-9", "--bandwidth-reference", "bw_pd_high.txt",
+               "--dir", str(tmp_path)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "no step bandwidth" in done.stderr
