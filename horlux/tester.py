@@ -177,8 +177,8 @@ def _aligned_bandwidth(time, voltage, fitted, levels, settle, width, guard, reso
         moment = edge.time + grid
         return sign * (np.interp(moment, time, voltage) - line(moment))
 
-    # latency of each direction, from the difference of its levels, in which
-    # any part common to both levels cancels
+    # The latency of each direction comes from the difference of its two levels, in which any part common to
+    # both levels cancels.
     window = np.arange(-guard, settle, resolution)
     latency = {}
     for direction in (1.0, -1.0):
