@@ -46,11 +46,11 @@ XMC2 pcasc pcasc cascref cascref sg13_hv_pmos w=0.8u l=1u ng=1 $ quarter-density
 XCC pcasc VSS cap_cmim w=20u l=20u                             $ 0.6 pF hold
 
 * reduced-swing rails
-* The steering gates swing between one V_BE and 0.6 V above it, so a switched gate moves
+* The steering gates swing between one V_BE and 0.72 V above it, so a switched gate moves
 * a quarter of the rail-to-rail charge into IN.
 XMRL railsource IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2   $ 10 uA ladder current
 XMRC railhigh pcasc railsource railsource sg13_hv_pmos w=12.5u l=1u ng=2   $ ladder cascode
-XRR railhigh raillow VSS rppd w=1u l=231u b=0                  $ 60k, 0.6 V swing
+XRR railhigh raillow VSS rppd w=1u l=277u b=0                  $ 72k, 0.72 V swing, off-state leak of 40 nA at 50 uA and 85 C
 XQR raillow raillow VSS VSS npn13G2 Nx=1                       $ low rail at one V_BE, collector fed by the cascoded source
 XCRH railhigh VSS cap_cmim w=36u l=36u                         $ 2 pF rail decoupling
 XCRL raillow VSS cap_cmim w=36u l=36u                          $ 2 pF rail decoupling
@@ -72,7 +72,7 @@ XU1A u1feedA IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2
 XU1AC u1common pcasc u1feedA u1feedA sg13_hv_pmos w=12.5u l=1u ng=2   $ cascode for output resistance
 XU1B u1feedB IB_INJ VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
 XU1BC u1common casclow u1feedB u1feedB sg13_hv_pmos w=50u l=1u ng=8   $ cascode
-XU1I IN u1gatein u1common u1common sg13_hv_pmos w=8u l=0.45u ng=2      $ steering to IN, leaks 28 nA at 50 uA off
+XU1I IN u1gatein u1common u1common sg13_hv_pmos w=8u l=0.45u ng=2      $ steering to IN, 8 um for a small common node
 XU1D dump u1gatedump u1common u1common sg13_hv_pmos w=8u l=0.45u ng=2  $ steering to dump
 XU1IL u1gatein unit1on raillow VSS sg13_hv_nmos w=2u l=0.5u ng=1     $ IN gate low when steered in
 XU1IH u1gatein unit1b railhigh VSS sg13_hv_nmos w=3u l=0.5u ng=1     $ IN gate high otherwise, wider for its body effect
@@ -87,7 +87,7 @@ XU2A u2feedA IB_INJ VDD VDD sg13_hv_pmos w=12.5u l=8u ng=2      $ 10 uA, 100 um2
 XU2AC u2common pcasc u2feedA u2feedA sg13_hv_pmos w=12.5u l=1u ng=2   $ cascode for output resistance
 XU2B u2feedB IB_INJ VDD VDD sg13_hv_pmos w=50u l=8u ng=8        $ extra 40 uA for the low range
 XU2BC u2common casclow u2feedB u2feedB sg13_hv_pmos w=50u l=1u ng=8   $ cascode
-XU2I IN u2gatein u2common u2common sg13_hv_pmos w=8u l=0.45u ng=2      $ steering to IN, leaks 28 nA at 50 uA off
+XU2I IN u2gatein u2common u2common sg13_hv_pmos w=8u l=0.45u ng=2      $ steering to IN, 8 um for a small common node
 XU2D dump u2gatedump u2common u2common sg13_hv_pmos w=8u l=0.45u ng=2  $ steering to dump
 XU2IL u2gatein unit2on raillow VSS sg13_hv_nmos w=2u l=0.5u ng=1     $ IN gate low when steered in
 XU2IH u2gatein unit2b railhigh VSS sg13_hv_nmos w=3u l=0.5u ng=1     $ IN gate high otherwise, wider for its body effect
