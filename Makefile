@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture link check test layout-rules signoff q1-current clean
+.PHONY: all layout picture link check test layout-rules signoff q1-current crossings clean
 
 all: layout link
 
@@ -37,6 +37,19 @@ signoff: ctrl-rtl layout
 	@grep -v '^#' signoff/pending
 
 check: test layout-rules signoff
+
+# Each block's shortest bench at the crossings of the ranges, outside sign-off. The level
+# shifter's deck carries its own corner, so its ff setting is written beside the build.
+LVLSHIFT_FF := -e 's/mos_ss/mos_ff/g' -e 's/cap_wcs/cap_bcs/' -e 's/vdd_level=3.6 vddd_level=1.08/vdd_level=3.0 vddd_level=1.32/' -e 's/^.temp -40/.temp 85/'
+crossings: ctrl-rtl layout
+	signoff sim crossings/horlux.toml ac loops offset testmode
+	@mkdir -p build/crossings/lvlshift_ss build/crossings/lvlshift_ff
+	sed -e 's|\.\./netlists/|$(CURDIR)/netlists/|' benches/lvlshift_cross.sp > build/crossings/lvlshift_ss/deck.sp
+	sed -e 's|\.\./netlists/|$(CURDIR)/netlists/|' $(LVLSHIFT_FF) benches/lvlshift_cross.sp > build/crossings/lvlshift_ff/deck.sp
+	for setting in ss ff; do \
+	  cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/crossings/lvlshift_$$setting/; \
+	  (cd build/crossings/lvlshift_$$setting && PDK=ihp-sg13g2 ngspice -b deck.sp | grep ' = ' | sed "s/^/lvlshift $$setting: /"); \
+	done
 
 # The noise bench cannot name Q1 in the extracted core, so its current is read from the schematic.
 q1-current:

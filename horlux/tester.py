@@ -326,9 +326,13 @@ def main(argv=None):
     parser.add_argument("--width", type=float, help="window length, s")
     parser.add_argument("--reference", help="wrdata file of the photodiode-driven transimpedance magnitude at "
                         "mid-band; adds err_RANGE_pct against its mean")
+    parser.add_argument("--reference-steps", help="wrdata file of the output and a mark of photodiode steps at the "
+                        "same levels; adds z_RANGE_reference_ohm and err_RANGE_pct against it")
     parser.add_argument("--bandwidth-reference", help="file holding the photodiode-driven bandwidth in MHz; adds "
                         "bw_RANGE_error_pct, the step-derived bandwidth's error against it")
     args = parser.parse_args(argv)
+    if args.reference and args.reference_steps:
+        parser.error("give --reference or --reference-steps, not both")
 
     def report():
         folder = signoff_dir(args.dir)
@@ -344,6 +348,12 @@ def main(argv=None):
         if args.reference:
             reference = photodiode_reference(folder / args.reference)
             print_figure(f"err_{args.range}_pct", 100 * (result.transimpedance / reference - 1))
+        if args.reference_steps:
+            time, (voltage, mark) = read_wrdata(folder / args.reference_steps, 2)
+            edges = mark_edges(time, mark, level1, level2, args.pulses or None)
+            reference = measure(time, voltage, edges, level1, level2, settle=args.settle, width=args.width)
+            print_figure(f"z_{args.range}_reference_ohm", reference.transimpedance)
+            print_figure(f"err_{args.range}_pct", 100 * (result.transimpedance / reference.transimpedance - 1))
         if args.bandwidth_reference:
             reference = read_reference_bandwidth(folder / args.bandwidth_reference)
             if result.bandwidth is None:

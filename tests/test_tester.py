@@ -326,3 +326,35 @@ def test_bandwidth_error_fails_without_a_step_bandwidth(tmp_path):
                "--dir", str(tmp_path)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and "no step bandwidth" in done.stderr
+
+
+def run_with_reference_steps(folder, sequence_name, reference_name):
+    command = [sys.executable, "-m", "horlux.tester", "--range", "system", "--levels", "50e-6", "100e-6",
+               "--file", sequence_name, "--reference-steps", reference_name, "--settle", "40e-9",
+               "--width", "200e-9", "--dir", str(folder)]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("test_ohm, reference_ohm", [(316.0, 300.0), (300.0, 316.0)])
+def test_error_against_photodiode_steps(tmp_path, test_ohm, reference_ohm):
+    schedule = sequence(50e-6, 100e-6)
+    for name, transimpedance, seed in (("sequence.txt", test_ohm, 3), ("reference.txt", reference_ohm, 4)):
+        time, voltage, mark = record(schedule, transimpedance, one_pole, 900e6, seed=seed)
+        step = slice(None, None, 4)
+        write_wrdata(tmp_path / name, time[step], voltage[step], mark[step])
+    done = run_with_reference_steps(tmp_path, "sequence.txt", "reference.txt")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+    assert float(figures["z_system_reference_ohm"]) == pytest.approx(reference_ohm, rel=0.005)
+    assert float(figures["err_system_pct"]) == pytest.approx(100 * (test_ohm / reference_ohm - 1), abs=0.3)
+
+
+def test_reference_steps_refuse_a_missing_or_garbled_file(tmp_path):
+    time, voltage, mark = record(sequence(50e-6, 100e-6), 316.0, one_pole, 900e6)
+    step = slice(None, None, 4)
+    write_wrdata(tmp_path / "sequence.txt", time[step], voltage[step], mark[step])
+    done = run_with_reference_steps(tmp_path, "sequence.txt", "reference.txt")
+    assert done.returncode != 0 and "missing" in done.stderr
+    (tmp_path / "reference.txt").write_text((CASES / "tm_truncated.txt").read_text())
+    done = run_with_reference_steps(tmp_path, "sequence.txt", "reference.txt")
+    assert done.returncode != 0 and "truncated" in done.stderr
