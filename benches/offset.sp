@@ -3,6 +3,7 @@ Horlux output offset with mismatch
 .include harness.spice
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 .param iavg=0 vddd=1.2 lo=0
+.csparam iavg={iavg}
 
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -13,28 +14,40 @@ VINJ INJ_S 0 0
 VU1 U1_S 0 0
 VU2 U2_S 0 0
 
+* A main sink under 2 uA means the loop has railed.
+* With light, the photocurrent is swept up from zero and the last point is taken, because with the
+* extracted core a direct operating point with 500 uA in the low range fails in some samples at ff_cold.
+* The sink's current is read after the sweep, so it is that of the last point.
 .control
 set num_threads=1
-
-* A main sink under 2 uA means the loop has railed.
-
-* high range
-op
-let vos_mv = (v(outp) - v(outn)) * 1e3
-let sink_ua = @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] * 1e6
-let ota_in_mv = (v(xafe.xtop.xdc.sp) - v(xafe.xtop.xdc.sn)) * 1e3
-let divider_error_pct = 100 * (v(xafe.xtop.xdc.sp) / v(outp) - v(xafe.xtop.xdc.sn) / v(outn)) / (v(xafe.xtop.xdc.sn) / v(outn))
-print vos_mv sink_ua ota_in_mv divider_error_pct
-
-* low range
-alterparam lo=1
-reset
-op
-let vos_mv = (v(outp) - v(outn)) * 1e3
-let sink_ua = @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] * 1e6
-let ota_in_mv = (v(xafe.xtop.xdc.sp) - v(xafe.xtop.xdc.sn)) * 1e3
-let divider_error_pct = 100 * (v(xafe.xtop.xdc.sp) / v(outp) - v(xafe.xtop.xdc.sn) / v(outn)) / (v(xafe.xtop.xdc.sn) / v(outn))
-print vos_mv sink_ua ota_in_mv divider_error_pct
+let sweep_step = iavg / 10
+let range = 0
+while range < 2
+  if range = 1
+    alterparam lo=1
+    reset
+  end
+  if iavg > 0
+    dc ipd 0 $&iavg $&sweep_step
+    let last = length(v(outp)) - 1
+    let outp_final = v(outp)[last]
+    let outn_final = v(outn)[last]
+    let sp_final = v(xafe.xtop.xdc.sp)[last]
+    let sn_final = v(xafe.xtop.xdc.sn)[last]
+  else
+    op
+    let outp_final = v(outp)
+    let outn_final = v(outn)
+    let sp_final = v(xafe.xtop.xdc.sp)
+    let sn_final = v(xafe.xtop.xdc.sn)
+  end
+  let vos_mv = (outp_final - outn_final) * 1e3
+  let sink_ua = @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] * 1e6
+  let ota_in_mv = (sp_final - sn_final) * 1e3
+  let divider_error_pct = 100 * (sp_final / outp_final - sn_final / outn_final) / (sn_final / outn_final)
+  print vos_mv sink_ua ota_in_mv divider_error_pct
+  let range = range + 1
+end
 shell sh $ROOT/benches/cputime.sh
 .endc
 .end

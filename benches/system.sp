@@ -40,7 +40,8 @@ RTEST TEST_S TEST_EN 1k
 set num_threads=1
 set wr_singlescale
 save outp outn pattern test_mark refmark lo_d inj_on_d
-tran 1n 134.2u 0 10n
+* With a 10 ns step limit the ss_cold run stopped on a time step too small in the first burst.
+tran 1n 134.2u 0 5n
 wrdata eye.txt v(outp,outn) v(pattern)
 wrdata reference.txt v(outp,outn) v(refmark)
 wrdata sequence.txt v(outp,outn) v(test_mark)

@@ -34,7 +34,9 @@ meas ac bw_pd when zdb=edge fall=last
 let bw_pd_high_mhz = bw_pd / 1e6
 print bw_pd_high_mhz
 echo "$&bw_pd_high_mhz" > bw_pd_high.txt
-tran 20p 165n 0 20p
+* A 40 ps step limit keeps a run near 45 s. Against 20 ps it moves the transimpedance by under
+* 0.01 % and the step-derived bandwidth by under 1 % (tt and ff_cold).
+tran 20p 165n 0 40p
 linearize
 wrdata tm_high.txt v(outp,outn) v(mark)
 
@@ -43,7 +45,7 @@ alterparam lo=1
 reset
 ac lin 5 9meg 11meg
 wrdata zpd_low.txt mag(v(outp,outn))
-tran 20p 165n 0 20p
+tran 20p 165n 0 40p
 linearize
 wrdata tm_low.txt v(outp,outn) v(mark)
 shell sh $ROOT/benches/cputime.sh

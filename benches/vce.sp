@@ -28,18 +28,19 @@ save xafe.xtop.xinj.raillow xafe.xtop.xinj.dump xafe.xtop.xcore.g2 xafe.xtop.b2 
 
 * power-up without and with 500 uA of light; mode changes and a 0 to 500 uA step; a 500 to 0 uA step;
 * 600 uA peak-to-peak data on 300 uA
-* Power-up runs take 5 ns steps, because at 20 ns they stop on a time step too small.
+* Power-up runs take 5 ns steps, because at 20 ns they stop on a time step too small, and start from a
+* discharged circuit, because the operating point with no supply does not converge at ss_cold.
 let run = 0
 while run < 5
   let from = 0
   if run = 0
-    tran 5n 100u 0 5n
+    tran 5n 100u 0 5n uic
     let from = 30u
   end
   if run = 1
     alterparam light=1
     reset
-    tran 5n 200u 0 5n
+    tran 5n 200u 0 5n uic
     let from = 30u
   end
   if run = 2

@@ -116,9 +116,8 @@ Faults in the plan
      - medium
      - The steering pairs swing 0.6 V above one V_BE, and each unit has an
        antiphase dummy on IN.
-     - testmode bench prints ``bw_high_mhz`` beside ``bw_pd_high_mhz``.
-       The step-derived figure is still below the photodiode-driven one,
-       which is listed as open.
+     - testmode bench prints ``bw_high_mhz`` beside ``bw_pd_high_mhz``,
+       and the row ``testmode_bw_high`` holds their difference (L6).
 
 Cases from the second review
 ----------------------------
@@ -139,7 +138,9 @@ Cases from the second review
      - When the core is drawn it gets a configuration of kind analog
        (DRC, LVS, extraction), and every transistor bench of the horlux
        configuration simulates its extracted netlist.
-     - not built yet, listed in ``signoff/pending``.
+     - ``signoff/horlux_core.toml`` (DRC, LVS, extraction and the row
+       ``bw_core``), and the layout key of ``horlux_core`` in
+       ``signoff/horlux.toml``.
    * - S2
      - With equal output steps in both ranges, a part stuck in the high
        range returns a perfect 50 dBOhm in a low-range test.
@@ -190,9 +191,11 @@ table keeps each case with what the simulations of the first cut show.
      - The start-up bench never checks the boosted loop's stability, and a
        power-up with light already present prints no settling time.
      - medium
-     - Open. RST_N is released at 20 us in the bench, so the boost lasts
-       20 us. Power-up with light is covered for V_CE only.
-     - startup bench ``settle_us``; vce bench power-up with light.
+     - None needed. While RST_N is low the preset holds the OTA's output,
+       so the boosted loop's gain stays below -39 dB and has no crossover.
+       The start-up bench powers up with the light already present.
+     - loops bench ``loop_dc_reset_db`` (row ``dc_reset_gain``); startup
+       bench ``settle_us`` and ``vos_final_mv`` (row ``startup_final``).
    * - C4
      - The 1:16 sink mirror could put up to 320 nA of noise on IN without a
        filter on its gate.
@@ -205,10 +208,9 @@ table keeps each case with what the simulations of the first cut show.
        only at the typical corner.
      - medium
      - The bench sources drive the level shifters through 1 kOhm with
-       100 ps edges, so the shifters are in the path. Running the
-       controller's sequence at ss_cold and ff_hot with the error printed
-       is open.
-     - testmode bench; system bench at tt.
+       100 ps edges, so the shifters are in the path. The controller's own
+       sequence is held to photodiode steps in the system bench (L2).
+     - testmode bench; system bench at tt, ss_cold and ff_hot.
    * - C6
      - Gating with the raw TEST_EN pin lets a glitch shorter than a clock
        drop the injector for a moment without aborting the sequence, and
@@ -224,3 +226,165 @@ table keeps each case with what the simulations of the first cut show.
      - Recorded. The lowest main sink current in 200 low-range samples is
        7.2 uA, so no sample railed.
      - offset bench ``sink_ua`` at every corner, 20 samples.
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a design review reads a design, with the ac bench
+run again at three corners and the tester run on records of known answer.
+The cases and their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - At ff_hot with 500 uA the high range read 68.1 dBOhm at 100 kHz
+       against 68.8 dBOhm at 10 MHz, with a bump near 1 MHz, because the DC
+       loop's nulling zero and its filter poles formed a doublet. The ac
+       bench read 10 MHz only.
+     - medium
+     - The nulling resistor is 11 kOhm and the filter poles sit at 2 and
+       3 MHz. The ac bench prints the least and the greatest
+       transimpedance from 300 kHz to 100 MHz under ``z_high_dbohm`` and
+       ``z_low_dbohm``, and each range's spread from ten times its low
+       corner to 100 MHz.
+     - ac bench at every corner with 0 and 500 uA, rows ``flat_high``
+       and ``flat_low`` (0.3 dB); loops bench ``pm_dc_deg``.
+   * - L2
+     - The production test path, from the controller through the buffers,
+       level shifters and injector, was never measured against a
+       reference.
+     - medium
+     - The system bench plays photodiode steps of the test levels on the
+       controller's schedule before the test sequence, and the tester
+       holds the sequence to them.
+     - system bench ``err_system_pct`` at tt, ss_cold and ff_hot, row
+       ``testmode_system`` (5 %).
+   * - L3
+     - The testmode bench steps every 16 ns where the controller steps
+       every 320 ns, so the window before an edge could sit on the tail of
+       the one before.
+     - medium
+     - None needed in the sampled bench. Its test-mode transimpedance
+       agrees with the system bench's within 0.16 % at ss_hot and ff_cold.
+       The two errors differ by up to 1.1 % because their references
+       differ, as the README records.
+     - testmode and system benches at ss_hot and ff_cold, by hand.
+   * - L4
+     - The start-up figure did not judge the state reached, so a loop that
+       ended railed would pass.
+     - medium
+     - The startup bench prints the final differential output and the
+       main sink current, and powers up with the light already present.
+     - startup bench at every corner, row ``startup_final`` (15 mV).
+   * - L5
+     - The low range's bandwidth and its data path were never measured.
+     - medium
+     - The ac bench prints the low range's bandwidth, and the link bench
+       runs a low-range PRBS7 of 200 uA p-p on 300 uA.
+     - rows ``bw_low`` and ``function_low`` at every corner.
+   * - L6
+     - The step-derived bandwidth read 483 MHz against 1569 MHz at tt,
+       because the tester averaged edges that reach the output 0.5 ns
+       apart. Each edge also carried a 6 mV dip and a 12 % overshoot.
+     - high
+     - The tester aligns each direction on its own output edge. The level
+       shifter's edges are alike. The steering commands are timed together,
+       which cuts the dip to 1.1 mV, and the output overshoot is 8 %.
+     - pytest cases with skewed latencies in both orders; testmode bench
+       at every corner, row ``testmode_bw_high`` (15 %).
+   * - L7
+     - With the front end's output noise at the controller's 320 ns steps
+       the tester read the bandwidth far low.
+     - medium
+     - Every edge is combined weighted by level, and a two-pole step is
+       fitted to the early response.
+     - pytest case with 1.4 mV rms of seeded noise (``out_rms_mv`` of the
+       noise bench at tt).
+   * - L8
+     - The gate-voltage item cited no rating, and the level-shifter latch
+       undershot to 3.84 V across a gate.
+     - low
+     - The pull-downs are driven on fast and off slowly, so the latch nodes
+       stay above -0.07 V. The SG13G2 Process Specification (sections 2.4
+       to 2.6) allows 3.3 V across a thick-oxide gate, so the item stays
+       open.
+     - ``benches/lvlshift_cross.sp`` at three settings; ``signoff/pending``.
+
+Review of the work for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - A testmode bench at the controller's 320 ns steps would cost about
+       31 times its run, seven times the 30-minute budget.
+     - high
+     - The 320 ns schedule is judged in the unsampled system bench at three
+       corners, and the sampled testmode bench stays short.
+     - system bench; the CPU time of each bench in the README.
+   * - P2
+     - A circuit fault inside the core planted before the layout existed
+       would patch the schematic only and break LVS once the extraction is
+       simulated.
+     - medium
+     - The first circuit fault is in the analog top, which stays schematic:
+       the core's range input wired to the level shifter's inverted output.
+       The layout fault patches the layout script and rebuilds the GDS.
+     - ``[[fault]]`` entries in ``signoff/horlux.toml`` (row ``z_high``) and
+       ``signoff/horlux_core.toml`` (``make layout-rules``).
+
+Review of the changes for the drawn core
+----------------------------------------
+
+The changes made for the drawn core (the DC loop's passband, the core's
+compensation with its extracted wiring, the level shifter, the injector's
+steering, the tester and the start-up) were given to one more reviewer with
+the specification alone, and reviewed by hand calculation. No fault was shown
+in the compensation, the level shifter, the injector or the tester. The table
+keeps each case with what the simulations show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Q1
+     - The nulling zero moves with the second stage's current rather than
+       going away: by hand it sits near 0.4 MHz in the left half-plane at
+       500 uA and near 0.9 MHz in the right half-plane with no light, which
+       leaves the band 0.29 to 0.38 dB from flat at ten times the low
+       corner.
+     - medium
+     - None needed. The transistors keep the spread within 0.22 dB at every
+       corner with 0 and 500 uA, because the second stage's current moves
+       less than the hand estimate assumes. A second stage at fixed current
+       would remove the dependence if a later change needs the margin.
+     - ac bench, rows ``flat_high`` and ``flat_low`` at every corner.
+   * - Q2
+     - With 500 uA of light present at power-up, the OTA's output must move
+       about 1.7 V after RST_N rises, which by hand takes 0.54 ms at
+       -40 C at the slew of a weak-inversion input pair.
+     - low
+     - None needed. The transistors settle in at most 159 us with 500 uA
+       (ss_hot), because the preset puts the sink near the standing current
+       and the second stage drives the converter directly.
+     - startup bench ``settle_us`` and ``vos_final_mv`` at every corner
+       with 0 and 500 uA.

@@ -71,6 +71,52 @@ Level-shifter power-up
    latch came up undefined. A detector of four long PMOS against an NMOS
    now holds the safe side low until VDDD is present.
 
+Passband below 1 MHz
+   The high-range transimpedance rose from 69.0 dBOhm at 100 kHz to
+   70.25 dBOhm at 630 kHz and fell back to 69.95 dBOhm at 10 MHz (tt,
+   500 uA). The loop gain, printed by a Tian probe on IN, flattened above a
+   left-half-plane zero near 60 to 90 kHz, set by the 50 kOhm nulling
+   resistor against the 48 pF integrator, and then fell through the 400 kHz
+   and 1 MHz filter poles. The nulling resistor is now 11 kOhm, between
+   1/gm of the second stage with and without light, and the filter poles
+   sit at 2 and 3 MHz. The spread from ten times the low corner to 100 MHz
+   is now at most 0.22 dB.
+
+Phase margin with the extracted core
+   With the core's extracted wiring (21 fF on IN, 20 fF on B2, 39 fF on
+   EF) every core loop lost 5 to 10 degrees, and the replica's low-range
+   loop fell to 43 degrees at ff_hot. Removing the extracted capacitors net
+   by net showed the replica's collector, follower output and cascode gate
+   wiring as the largest parts. Shorter replica wiring gained only 1.2
+   degrees, and a larger feedback capacitor alone stops helping past about
+   38 fF. The core now has 20 fF from B2 and 10 fF from B2R to VSS, a
+   38 fF feedback capacitor (27 fF in the replica) and a 730 fF low-range
+   capacitor (365 fF in the replica), and its worst margin is 52 degrees.
+
+Level-shifter edges
+   The output fell 0.5 to 0.8 ns later than it rose, because the falling
+   edge waited for the weak latch PMOS to pull the other node up. A
+   cross-coupled set-reset stage, set by whichever latch node rises, now
+   drives the outputs, so both edges wait for the same kind of rise.
+
+Level-shifter latch undershoot
+   A released latch node was pulled to about -0.28 V, 0.2 ns after the
+   input rose, through the gate capacitance of the cross-coupled PMOS. Each
+   pull-down is now driven by a skewed inverter that turns it on fast and
+   off slowly, and the latch nodes stay above -0.07 V.
+
+Injector dip ahead of each step
+   The complement steering command led the true one by 0.1 ns, so both
+   steering gates dipped together and pulled 0.5 fC out of IN, a 6 mV dip
+   at the output. A pass gate in the complement's path now matches the
+   inverter's delay, and the steering devices are 8 um wide. The dip is
+   1.1 mV at tt.
+
+Injector leakage after the steering devices shrank
+   The 8 um steering devices leaked 345 nA into IN at ff_hot in the low
+   range, and one mismatch sample read err_low_pct -3.2 %. The steering-gate
+   swing is now 0.72 V, which holds the leakage near 40 nA.
+
 Benches and measurements
 ------------------------
 
@@ -136,3 +182,48 @@ Sweep deck spectra
 Unknown outputs in Icarus
    Icarus 13's ``$isunknown`` on a concatenation of wires returned 1 for
    known values. The testbench compares the reduction with ``1'bx``.
+
+Start-up with light present
+   With 500 uA of light before the supply, the start-up run found no
+   operating point at ss_cold, because every supply was at 0 V and Q1's
+   self-heating model stalled. The run now starts from a discharged circuit
+   (uic), as a real power-up does.
+
+Probes into the extracted core
+   The vce and noise benches named devices and nets inside the core's
+   subcircuits, which the flat extracted netlist does not have, and the
+   runs were voided. The vce bench now probes nets that the core brings up
+   to its own level, and Q1's collector current is read from the schematic
+   with ``make q1-current``, since the extraction adds capacitance only.
+
+Stale layout in a design run
+   After the layout script changed, ``signoff sim`` extracted the GDS left
+   by the previous ``make layout`` and gave the old figures with the new
+   schematic. Every run while designing now follows ``make layout``, and
+   ``make check`` builds the GDS before sign-off.
+
+Operating point beside the follower-base capacitors
+   With the capacitors from B2 and B2R to VSS in the extracted core, the
+   loops bench found no low-range operating point at ff_cold with 500 uA
+   of light. The netlist converged with plain capacitors in their place and
+   failed again with the kit's cap_cmim and its 55 mOhm series resistance.
+   The loops bench now sets a pivot threshold of 1e-2 instead of 1e-3, and
+   its other figures are unchanged.
+
+Tester comb filter
+   Rising and falling test-mode edges reach the output about 0.5 ns apart,
+   and the tester averaged them aligned on TEST_MARK, which notched the
+   response and read 0.31 to 0.34 of the true bandwidth on skewed records.
+   Each direction is now aligned on the output before the edges are
+   combined.
+
+Tester under output noise
+   A transform of the whole window took in the output noise and read 0.14
+   of the true bandwidth with 1.4 mV rms of noise at the controller's
+   320 ns steps. The tester now combines every edge weighted by level and
+   fits a two-pole step with a delay to the early response.
+
+Cost of the level-shifter rebuild
+   The first set-reset shifter had 42 devices and took the testmode bench
+   from 54 to 95 s a run. It now has 21 devices and shares one power-up
+   detector with the other four, and the bench takes about 75 s.
