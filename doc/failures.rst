@@ -227,3 +227,28 @@ Cost of the level-shifter rebuild
    The first set-reset shifter had 42 devices and took the testmode bench
    from 54 to 95 s a run. It now has 21 devices and shares one power-up
    detector with the other four, and the bench takes about 75 s.
+
+Offset operating point at ff_cold
+   With the extracted core, the low-range operating point with 500 uA of
+   light failed in 8 of 20 mismatch samples at ff_cold, through gmin
+   stepping, source stepping and the transient fallback. No solver option
+   tried (pivot thresholds, gmin, KLU, iteration limits) converged every
+   sample. Sweeping the light up from zero in ten steps and taking the last
+   point converges in all 200 samples, so the offset bench does that.
+
+Power-up at ss_cold in the vce bench
+   The first power-up run of the vce bench found no operating point at
+   ss_cold with the extracted core, with every supply at 0 V. Its two
+   power-up runs now start from a discharged circuit, as the start-up bench
+   does.
+
+Time step of the system run at ss_cold
+   With a 10 ns step limit the system run at ss_cold stopped on a time step
+   too small in the first data burst, at a follower transistor of the
+   extracted core. A 5 ns limit runs through.
+
+Length of the testmode bench
+   The testmode bench took 72 to 101 s a run with 20 ps steps, which put a
+   whole sign-off past 30 minutes. With 40 ps steps a run takes about 45 s,
+   the transimpedance moves by under 0.01 % and the step-derived bandwidth
+   by under 1 %.
