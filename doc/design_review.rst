@@ -43,8 +43,9 @@ Faults in the plan
      - In the low range the loop crosses at 10 to 22 GHz, and a lead
        capacitor that spans the switch stays across R_F1 in the high range.
      - high
-     - A 390 fF capacitor is switched onto the follower base in the low
-       range, and a 120 fF lead capacitor sits across R_F2 alone.
+     - A capacitor is switched onto the follower base in the low range
+       (730 fF since the core was drawn), and a 120 fF lead capacitor sits
+       across R_F2 alone.
      - loops bench ``pm_low_deg`` at every corner, ac bench ``bw_high`` with
        the low-range parts attached and off.
    * - R4
@@ -200,8 +201,9 @@ table keeps each case with what the simulations of the first cut show.
      - The 1:16 sink mirror could put up to 320 nA of noise on IN without a
        filter on its gate.
      - medium
-     - The mirror gate has a 400 kHz RC filter (200 kOhm, 1.9 pF).
-     - noise bench ``in_rms_na``, 201 nA at ff_hot.
+     - The mirror gate has an RC filter (200 kOhm), now at 2 MHz (0.38 pF)
+       to keep the DC loop's phase flat (L1).
+     - noise bench ``in_rms_na``, 217 nA at ff_hot in the CI run.
    * - C5
      - The test-mode rows are measured with bench sources in place of the
        controller and its buffers, and the controller's own sequence runs

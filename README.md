@@ -17,56 +17,85 @@ Horlux is the dual-range transimpedance front end of an optical-link receiver on
 
 ## Results
 
-The table gives the typical figure and the worst one over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) for every row of the specification. The worst figures are those of `signoff run signoff/horlux.toml` in a whole CI run (`bash .ci/run` on a clean clone), and the typical ones come from `signoff sim signoff/horlux.toml BENCH --corner tt` on the same decks. Every figure is simulated on the schematic netlists of the blocks with estimated wire loads. Nothing here is extracted from a layout yet, and nothing comes from the model.
+The table gives the typical figure and the worst one over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) for every row of the specification and every row of the project's own. Every figure comes from `signoff run signoff/horlux.toml` in one whole CI run (`bash .ci/run` on a clean clone, the run timed below), with the typical one read from the same run's tt runs. The core (`horlux_core`) is simulated from its drawn layout, extracted with capacitance only. The other blocks are schematic netlists with estimated wire loads. Nothing here comes from the model. Ranges at tt are the spread over light levels, ranges or mismatch samples, as the row states.
 
 | Row | Limit | tt | Worst, at | Bench |
 |---|---|---|---|---|
-| bw_high | >= 600 MHz (900 stretch) | 1569 MHz | 1373 MHz, ss_cold | ac |
-| z_high | 68 to 72 dBOhm | 69.99 dBOhm | 68.85 dBOhm, ff_hot | ac |
-| z_low | 48 to 52 dBOhm | 49.85 dBOhm | 51.04 dBOhm, ss_hot | ac |
-| lowcut | <= 30 kHz | 14.6 kHz at 500 uA | 21.6 kHz, ff_cold at 500 uA | ac |
-| noise_in | <= 350 nA | 189 nA | 201 nA, ff_hot | noise |
-| thd_low | <= -30 dBc | -38.2 dBc | -35.9 dBc, ff_hot | thd |
-| offset | +-15 mV, 20 samples | -3.6 to 4.8 mV | 5.1 mV, ff_hot at 500 uA | offset |
-| testmode_high | +-5 %, 10 samples | -0.8 to 2.7 % | 3.4 %, ss_cold | testmode |
-| testmode_low | +-5 %, 10 samples | -0.3 to 3.5 % | 3.7 %, ff_cold | testmode |
-| supply | <= 9 mA at 3.3 V, 27 C | 3.73 mA | 3.86 mA, ff | supply |
-| vce_max | <= 1.5 V | see below | | vce |
-| pm_high | >= 45 deg | 58.8 deg | 56.0 deg, ff_hot | loops |
-| pm_low | >= 45 deg | 64.9 deg | 59.9 deg, ff_hot | loops |
-| pm_rep_high | >= 45 deg | 59.8 deg | 54.3 deg, ff_hot | loops |
-| pm_rep_low | >= 45 deg | 63.0 deg | 53.3 deg, ff_hot | loops |
-| pm_dc | >= 45 deg | 93.6 deg | 92.2 deg, ff_hot | loops |
-| startup | <= 500 us | 54 us, 125 us at 500 uA | 158 us, ss_hot at 500 uA | startup |
+| bw_high | >= 600 MHz (900 stretch) | 1252 MHz | 1075 MHz, ss_cold | ac |
+| z_high (10 MHz, and 300 kHz to 100 MHz) | 68 to 72 dBOhm | 69.97 to 70.15 dBOhm | 71.17 dBOhm, ss_cold (least 68.84, ff_hot) | ac |
+| z_low (10 MHz, and 300 kHz to 100 MHz) | 48 to 52 dBOhm | 49.83 to 49.88 dBOhm | 48.68 dBOhm, ff_cold (greatest 51.07, ss_hot) | ac |
+| lowcut | <= 30 kHz | 9.2 kHz, 12.5 kHz at 500 uA | 18.0 kHz, ff_cold at 500 uA | ac |
+| noise_in | <= 350 nA | 207 nA | 217 nA, ff_hot | noise |
+| thd_low | <= -30 dBc | -38.3 dBc | -36.0 dBc, ff_hot | thd |
+| offset | +-15 mV, 20 samples | -3.1 to 5.4 mV | 5.5 mV, ss_hot at 500 uA (least -3.4) | offset |
+| testmode_high | +-5 %, 10 samples | -0.8 to 2.8 % | 3.3 %, ff_cold | testmode |
+| testmode_low | +-5 %, 10 samples | 0.0 to 3.4 % | 3.7 %, ff_cold | testmode |
+| supply | <= 9 mA at 3.3 V, 27 C | 3.73 mA | 3.86 mA, ff process (ff_cold at 3.3 V, 27 C) | supply |
+| vce_max | <= 1.5 V | 1.36 V | 1.43 V, ff_hot | vce |
+| pm_high | >= 45 deg | 57.0 deg | 53.7 deg, ff_hot | loops |
+| pm_low | >= 45 deg | 67.1 deg | 58.5 deg, ff_hot | loops |
+| pm_rep_high | >= 45 deg | 59.9 deg | 54.1 deg, ff_hot | loops |
+| pm_rep_low | >= 45 deg | 64.6 deg | 52.3 deg, ff_hot | loops |
+| pm_dc | >= 45 deg | 88.9 deg, 90.2 at 500 uA | 88.6 deg, ff_cold | loops |
+| startup | <= 500 us | 43 us, 125 us at 500 uA | 159 us, ss_hot at 500 uA | startup |
 | function | >= 20 mV | 31.3 mV | 27.4 mV, ff_hot | link |
 | function_tt | >= 20 mV, tt only | 45.8 mV (low range), 355 mV (high range) | | system |
+| bw_low (own) | >= 600 MHz | 1619 MHz | 1338 MHz, ss_hot | ac |
+| flat_high (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.19 dB | 0.22 dB, ff_cold | ac |
+| flat_low (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.05 dB | 0.06 dB, ss_hot | ac |
+| function_low (own) | >= 20 mV, 200 uA p-p on 300 uA, low range | 30.8 mV | 27.0 mV, ff_cold | link |
+| startup_final (own) | +-15 mV at the end of start-up | -0.14 to 0.09 mV | -0.18 mV, ff_hot | startup |
+| dc_reset_gain (own) | <= -10 dB with RST_N low | -43.0 dB | -39.1 dB, ss_hot | loops |
+| testmode_bw_high (own) | +-15 %, 10 samples | 2.9 to 7.9 % | 13.3 %, ff_cold | testmode |
+| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.01 % | -0.49 %, ff_hot | system |
 | model_bw, dyn_range | | not built | | model |
 | ctrl_* | | not built | | ctrl, ctrl_flow |
+
+The drawn core is signed off on its own by `signoff run signoff/horlux_core.toml` in the same CI run (SIGNOFF PASS). Its row bw_core (the core's -3 dB bandwidth from the photodiode to B2 - B2R, at least 1500 MHz, the plan's budget for the front stage) reads 1974 MHz at tt, 1582 MHz at ss_cold and 2611 MHz at ff_hot on the extracted layout.
 
 The rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
 
 ## Input transistor current
 
-Q1's collector current is set near the minimum of the input noise current integrated from 100 kHz to 600 MHz. `python3 -m horlux.noise optimum` weighs 4kT(r_b + 1/2g_m) across the input capacitance against 2qI_B and 4kT/R_F with the kit's npn13G2 parameters at the operating point (tt, 27 C). It gives an optimum of 0.55 mA (68.7 nA from Q1 and R_F alone), and 68.8 nA at 0.7 mA, so the minimum is flat. `python3 -m horlux.noise sweep` runs a .noise sweep of a transistor-level shunt-feedback stage with the photodiode and finds its lowest figure at 0.6 mA, within 4 % of the analytic one. The chosen current is set by (VDD - 2 V_BE)/R_C and is 0.64 mA at tt (the noise bench prints it as `ic_q1_ma`), 0.42 mA at ss_cold and 0.91 mA at ff_hot.
+Q1's collector current is set near the minimum of the input noise current integrated from 100 kHz to 600 MHz. `python3 -m horlux.noise optimum` weighs 4kT(r_b + 1/2g_m) across the input capacitance against 2qI_B and 4kT/R_F with the kit's npn13G2 parameters at the operating point (tt, 27 C). It gives an optimum of 0.55 mA (68.7 nA from Q1 and R_F alone), and 68.8 nA at 0.7 mA, so the minimum is flat. `python3 -m horlux.noise sweep` runs a .noise sweep of a transistor-level shunt-feedback stage with the photodiode and finds its lowest figure at 0.6 mA, within 4 % of the analytic one. The chosen current is set by (VDD - 2 V_BE)/R_C and is 0.64 mA at tt, as `make q1-current` prints from the schematic. The extraction adds capacitance only, so the extracted core has the same operating point, and its four parallel Q1 devices cannot be named in a bench.
 
 ## Blocks
 
-Every block is a hand-written ngspice subcircuit in `netlists/`, with the reason for each size beside the device. The core (`horlux_core`) holds the input stage, the replica, both feedback legs and the range switch, and is the cell that will be drawn.
+Every block is a hand-written ngspice subcircuit in `netlists/`, with the reason for each size beside the device. The core (`horlux_core`) holds the input stage, the replica, both feedback legs and the range switch, and is drawn by `layout/horlux_core.py`.
 
 | Subcircuit | File | Function | Current at 3.3 V, 27 C |
 |---|---|---|---|
-| input_stage | input_stage.spice | Q1 (four npn13G2) with an sg13_hv cascode and an rppd load, follower Q2 (four npn13G2) with a tracking cascode and a 1 mA sink | 0.65 mA and 1 mA |
-| feedback | feedback.spice | R_F1 2.5 kOhm with 24 fF, R_F2 185 Ohm with a 120 fF lead | |
-| range_switch | range_switch.spice | sg13_hv series switch, 490 fF switched onto the follower base in the low range | |
-| replica | replica.spice | half-current copy with twice the resistance, input capacitance behind 100 Ohm | 0.83 mA |
+| input_stage | input_stage.spice | Q1 (four npn13G2) with an sg13_hv cascode and an rppd load, follower Q2 (four npn13G2) with a tracking cascode and a 1 mA sink, 20 fF from the follower base to VSS | 0.64 mA and 1 mA |
+| feedback | feedback.spice | R_F1 2.5 kOhm with 38 fF, R_F2 185 Ohm with a 120 fF lead | |
+| range_switch | range_switch.spice | sg13_hv series switch, 730 fF switched onto the follower base in the low range | |
+| replica | replica.spice | half-current copy with twice the resistance and half the capacitors, input capacitance behind 100 Ohm | 0.83 mA |
 | horlux_core | horlux_core.spice | the four above and their bias | |
 | postamp | postamp.spice | degenerated npn13G2 pair, cascodes, 439 Ohm loads | 1 mA |
-| dcloop | dcloop.spice | divider (k = 0.6) and 1 MHz filter, two-stage OTA with a 48 pF integrator, V-to-I converter, sinks | 0.1 mA and the sinks |
-| injector | injector.spice | PMOS unit sources steered between IN and a dump node | off in normal operation |
+| dcloop | dcloop.spice | divider (k = 0.6) and 3 MHz filter, two-stage OTA with a 48 pF integrator and an 11 kOhm nulling resistor, V-to-I converter, sink mirror with a 2 MHz gate filter | 0.1 mA and the sinks |
+| injector | injector.spice | PMOS unit sources steered between IN and a dump node by 8 um pairs with a 0.72 V gate swing, commands timed together | off in normal operation |
 | bias | bias.spice | IBIAS reference and cascoded 20 uA outputs | 0.1 mA |
-| lvlshift | lvlshift.spice | VDDD to VDD latch with a power-up detector | under 0.5 uA |
+| lvlshift | lvlshift.spice | VDDD to VDD latch with a set-reset output stage, and one power-up detector for all five shifters | 0.25 uA (detector) |
 | horlux_afe | horlux_afe.spice | analog top, wire loads; `horlux_open_loops` keeps the loops open for the loops bench | |
 | controller | controller.spice | `rtl/horlux_ctrl.sv` in d_cosim with kit sg13g2_buf_2 outputs | |
+
+The level shifters' static current is that of their shared power-up detector: 0.46 uA at ss, -40 C, 3.6 V, 0.25 uA at tt and 0.13 uA at ff, 85 C, 3.0 V (`benches/lvlshift_cross.sp`, run by hand). No limit names it.
+
+## Drawn core
+
+![horlux_core layout](doc/horlux_core.png)
+
+`layout/horlux_core.py` places the kit's PCells one at a time and draws every wire, and `make layout` writes `build/layout/horlux_core.gds`. The picture is made from that GDS by `make picture` (`layout/picture.py`). The six Q1 devices stand in one row in the order A R A A R A with a dummy at each end, each with its cascode finger above it, and the six Q2 devices form a second row the same way, each with its folded sink below and its cascode above. R_F1, R_C and R_F2 are three matched units each (one main, two replica in series) with a dummy at both ends. IN enters on the left edge on Metal2 over a grounded shield, and B2 and B2R leave on the right edge as a matched pair. A ptap ring and two ptap rows tie the substrate.
+
+| Figure | Value |
+|---|---|
+| Size | 107.6 by 72.8 um (7858 um2) |
+| Devices | 57 matched by LVS, with shorted dummies (4 npn13G2, 6 rppd) beside them |
+| Extracted wiring | 368 fF in all, 21 fF on IN, 20 fF on B2 |
+| DRC (kit deck), LVS | zero errors, matched |
+| LU.b, worst distance to a tie | 10.9 um (limit 20 um) |
+| Wide-metal spacing | no violation |
+
+`layout/rules.py` measures two of the kit's rules on the built GDS, apart from the kit's deck, and `make layout-rules` (part of `make check`) runs it. Its definitions follow the SG13G2 Layout Rules: LU.b (section 7.2.2) holds every portion of N+ active in PWell within 20 um of a pSD tie in PWell, and the wide-metal rules M1.e, M1.f (section 5.16), Mn.e, Mn.f (section 5.17) and TM2.bR (section 5.25) give 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. It exits non-zero on a violation or on a check that cannot run.
 
 ## Ports
 
@@ -84,49 +113,91 @@ Every block is a hand-written ngspice subcircuit in `netlists/`, with the reason
 
 ## Test mode
 
-When TEST_EN rises the controller latches RANGE_LO, powers the injector, waits 256 clocks, and then runs four rounds of off, level 1, off and level 2, 32 clocks each. The units are 10 uA in the high range and 50 uA in the low range, so a part in the wrong range returns a figure 6 dB off. TEST_EN falling clears the injector at once. The tester procedure (`horlux/tester.py`) takes the output step at each edge from straight lines fitted beside it (from 4 to 14 ns after the edge) and returns (dV2 - dV1)/(I2 - I1) and the bandwidth of the step response.
+When TEST_EN rises the controller latches RANGE_LO, powers the injector, waits 256 clocks, and then runs four rounds of off, level 1, off and level 2, 32 clocks each. The units are 10 uA in the high range and 50 uA in the low range, so a part in the wrong range returns a figure 6 dB off. TEST_EN falling clears the injector at once.
 
-The step-derived bandwidth is far below the photodiode-driven one, because the steering edges are slow. The testmode bench prints both:
+The tester procedure (`horlux/tester.py`) takes the output step at each edge from straight lines fitted beside it and returns (dV2 - dV1)/(I2 - I1). For the bandwidth it aligns every edge's response on the output latency of its own direction, because rising and falling commands reach the output at different times, combines all edges weighted by level, and fits a two-pole step with a delay to the early response. Its pytest cases hold the bandwidth to within a few percent on records whose rising and falling edges arrive 0.5 ns apart in either order, and to 10 % with 1.4 mV rms of seeded output noise at the controller's 320 ns steps (the noise bench's `out_rms_mv` at tt, 100 kHz to 20 GHz).
 
-| Corner | bw_pd_high_mhz | bw_high_mhz (step) | bw_low_mhz (step) |
-|---|---|---|---|
-| tt | 1548 to 1598 | 472 to 494 | 396 to 413 |
-| ss_hot | 1383 to 1440 | 289 to 312 | not resolved by the 14 ns window |
-| ff_cold | 1699 to 1739 | 735 to 764 | 635 to 654 |
+The testmode bench steps every 16 ns and holds the test-mode transimpedance to the photodiode-driven 10 MHz figure (rows testmode_high and testmode_low) and the step-derived high-range bandwidth to the photodiode-driven one (row testmode_bw_high). Over its ten mismatch samples in the CI run:
 
-## Level shifter at the supply crossings
+| Corner | bw_pd_high_mhz | bw_high_mhz (step) | bw_high_error_pct | err_high_pct | err_low_pct |
+|---|---|---|---|---|---|
+| tt | 1231 to 1262 | 1282 to 1347 | 2.9 to 7.9 | -0.8 to 2.8 | 0.0 to 3.4 |
+| ss_cold | 1055 to 1084 | 1079 to 1152 | 1.1 to 9.2 | -0.5 to 3.2 | -0.5 to 3.1 |
+| ss_hot | 1074 to 1105 | 1071 to 1114 | -2.1 to 2.5 | -0.5 to 2.5 | -0.3 to 2.7 |
+| ff_cold | 1387 to 1417 | 1460 to 1579 | 4.2 to 13.3 | -0.8 to 3.3 | -0.3 to 3.7 |
+| ff_hot | 1464 to 1501 | 1531 to 1635 | 2.0 to 9.9 | -0.6 to 2.7 | -0.3 to 2.8 |
 
-The level shifter was run by hand with `benches/lvlshift_cross.sp` (30 fF on each output), outside CI, at the crossings that the supply ranges allow. It switches both ways and powers up in its safe state (Y low, YB high) with VDD first.
+The step reads fast at ff because the steered current still overshoots by about 14 % (8 % at the output). The steering commands are timed together, which cut the charge dip ahead of each step from 6 mV to 1.1 mV at tt.
+
+The system bench runs the controller's own 320 ns sequence in the low range, and before it plays photodiode steps of the same levels on the same schedule, so the tester holds the test path against the photodiode in one run (row testmode_system). In the CI run the error is -0.01 % at tt (313.6 against 313.6 Ohm), 0.04 % at ss_cold and -0.49 % at ff_hot.
+
+Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim signoff/horlux.toml testmode --corner C --samples 0` and `signoff sim signoff/horlux.toml system --corner C`), on the circuit of the CI run except the testmode bench's step limit (20 ps then, 40 ps now, which moves err_low_pct by under 0.01 %):
+
+| Corner | testmode err_low_pct | system err_system_pct | Test-mode transimpedance, 16 ns and 320 ns steps | Reference, 10 MHz ac and photodiode steps |
+|---|---|---|---|---|
+| ss_hot | 0.71 | -0.15 | 359.0 and 358.5 Ohm | 356.5 and 359.0 Ohm |
+| ff_cold | 0.94 | -0.18 | 274.5 and 275.0 Ohm | 272.0 and 275.4 Ohm |
+
+The two errors differ by 0.87 % and 1.11 %. The test-mode transimpedances of the two schedules agree within 0.16 %, so the 16 ns windows do not bias the sampled bench. The difference lies in the references: photodiode steps of 50 and 100 uA read 0.7 to 1.3 % above the small-signal 10 MHz magnitude, which stays within 0.5 % from 80 kHz to 100 MHz (ff_cold, an ac scan of the schematic with 150 uA of light, run by hand).
+
+## Level shifter
+
+The level shifter was run with `benches/lvlshift_cross.sp` (30 fF on each output) at the supply crossings, outside CI, by `make crossings` for the two crossings and by hand at tt. It switches both ways and powers up in its safe state (Y low, YB high) with VDD first.
 
 | Figure | ss, -40 C, 3.6 V, 1.08 V | tt, 27 C, 3.3 V, 1.2 V | ff, 85 C, 3.0 V, 1.32 V |
 |---|---|---|---|
 | Y at power-up, VDD first | 0 V | 0 V | 0 V |
 | YB at power-up, VDD first | 3.6 V | 3.3 V | 3.0 V |
-| Y rise, Y fall | 0.48 ns, 1.15 ns | 0.31 ns, 1.06 ns | 0.25 ns, 1.12 ns |
-| Static current | 0.46 uA | 0.25 uA | 0.13 uA |
-| Largest sg13_hv gate voltage | 3.84 V | 3.59 V | 3.33 V |
+| Y rise, Y fall | 1.10 ns, 1.24 ns | 0.97 ns, 1.03 ns | 1.11 ns, 1.13 ns |
+| Lowest latch-node voltage | -0.064 V | -0.039 V | -0.045 V |
+| Largest sg13_hv gate voltage | 3.66 V | 3.37 V | 3.08 V |
+| Static current from VDD (one detector) | 0.46 uA | 0.25 uA | 0.13 uA |
+| Least pull-down width that switches with 3 sigma against it | 1.4 um | 0.6 um | 0.6 um |
 
-The input NMOS is about five times the width that still flips the latch at the ss crossing with 3 sigma mismatch against it. The largest gate voltage is a latch-node undershoot shorter than 0.3 ns, and the outputs drive sg13_hv gates with the full VDD, which the kit rates for 3.3 V. Both are listed as open.
+The 4 um pull-downs are 2.9 times the width that still switches at the ss crossing. The SG13G2 Process Specification (sections 2.4 to 2.6) allows a gate-source voltage of at most 3.3 V on the thick-oxide MOS, stated at 27 C. Every rail-to-rail sg13_hv gate sees VDD, 3.6 V at ff, and the latch outputs overshoot VDD by 84 mV for under 0.1 ns, so the item stays open in `signoff/pending`.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once, outside CI, from `crossings/horlux.toml` (ac for the core and the post-amplifier, loops and offset for the DC loop, testmode for the injector, and the level shifter's deck), with the extracted core, at the crossings that the specification's ranges allow: ss at -40 C and 3.6 V (ss_cold_high), ff at 85 C and 3.0 V (ff_hot_low), and each process against the opposite passives and bipolars at both temperatures (ss_bcs_cold, ss_bcs_hot at 3.0 V, ff_wcs_cold, ff_wcs_hot at 3.6 V). Every row met at every crossing, so no row was added:
+
+| Figure | Least | Greatest | At |
+|---|---|---|---|
+| bw_high_mhz | 1024 | 1576 | least at ff_wcs_cold, 500 uA |
+| z_high_dbohm | 68.70 | 71.24 | ss_bcs_hot, ff_wcs_cold |
+| z_low_dbohm | 49.08 | 50.57 | ss_bcs_cold, ff_wcs_hot |
+| f_low_khz | 7.3 | 16.5 | greatest at ss_bcs_cold, 500 uA |
+| flat_high_db | 0.10 | 0.23 | greatest at ff_wcs_cold, 500 uA |
+| pm_high, pm_low, pm_rep_high, pm_rep_low (deg) | 53.3, 58.4, 54.3, 53.0 | | all at ss_bcs_hot |
+| pm_dc_deg | 88.7 | 90.7 | |
+| vos_mv (no mismatch) | -0.18 | 0.12 | |
+| err_high_pct, err_low_pct | 0.31, 0.52 | 0.68, 0.98 | |
+| bw_high_error_pct | -8.0 | 12.9 | ss_bcs_hot, ff_wcs_hot |
 
 ## Use
 
-The project needs the `signoff` tool, ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off. Two commands do all the work:
+The project needs the `signoff` tool, ngspice, Icarus Verilog, KLayout's Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only the last line `SIGNOFF PASS` of `signoff run` is a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make` | builds the controller for co-simulation and runs the link bench at tt |
-| `make check` | what CI runs: the controller testbench, pytest, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make` | builds the core's GDS and the controller for co-simulation, and runs the link bench at tt |
+| `make check` | what CI runs: the controller testbench, pytest, `make layout-rules`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make layout-rules` | measures LU.b and the wide-metal spacing on `build/layout/horlux_core.gds` |
+| `make crossings` | each block's shortest bench at the crossings, outside CI |
+| `make q1-current` | Q1's collector current at tt on the schematic |
+| `make picture` | remakes `doc/horlux_core.png` from the built GDS |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy and pytest. The whole CI run took 1081 s on 8 cores, and `make check` prints the CPU time of each bench over all its runs:
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout. The whole CI run on a clean clone took 1581 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF OPEN (the model's and the controller's rows) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
 
-| Bench | CPU time | Bench | CPU time |
-|---|---|---|---|
-| testmode | 2855 s | thd | 389 s |
-| vce | 1767 s | loops | 237 s |
-| startup | 708 s | link | 226 s |
-| offset | 644 s | system | 197 s |
-| ac | 50 s | supply | 34 s |
-| noise | 18 s | | |
+| Bench | Runs | CPU time | Bench | Runs | CPU time |
+|---|---|---|---|---|---|
+| testmode | 50 | 2549 s | thd | 10 | 535 s |
+| vce | 5 | 2167 s | link | 10 | 503 s |
+| offset | 200 | 1225 s | loops | 15 | 416 s |
+| system | 3 | 1141 s | ac | 15 | 77 s |
+| startup | 10 | 899 s | supply | 5 | 49 s |
+| | | | noise | 5 | 23 s |
+
+A vce run (about 420 to 530 s) and a system run (about 340 to 390 s) are the longest single runs.
 
 ## Documents
 
