@@ -5,7 +5,7 @@ XTOP VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D EF EFL EF
 .param iavg=0 vddd=1.2 lo=0 probe=1 loopmain=0 looprep=0 loopdc=0 reset=0
 
 * A stricter pivot threshold than the default 1e-3 finds the low-range operating point at ff_cold with 500 uA
-* of light, which the 55 mOhm in series with each of the kit's cap_cmim otherwise drives to NaN.
+* of light, where the default ends with every node at NaN.
 .option pivrel=1e-2
 
 VDD VDD 0 {vdd}

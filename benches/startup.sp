@@ -4,7 +4,8 @@ Horlux start-up from the supply ramp with the controller held in reset
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 .param iavg=0 vddd=1.2
 
-* VDD first with the light already present, then VDDD; RST_N follows VDDD and is released at 20 us, with no clock
+* VDD first with the light already present, then VDDD; RST_N follows VDDD and is released at 20 us, with no clock.
+* VDD rises in 5 us, because faster ramps stop on a time step too small near half the supply.
 VDD VDD 0 pwl(0 0 5u {vdd})
 VDDD VDDD 0 pwl(0 0 5u 0 6u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.1u {vddd})

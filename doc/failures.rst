@@ -226,7 +226,8 @@ Tester under output noise
 Cost of the level-shifter rebuild
    The first set-reset shifter had 42 devices and took the testmode bench
    from 54 to 95 s a run. It now has 21 devices and shares one power-up
-   detector with the other four, and the bench takes about 75 s.
+   detector with the other four, and the bench took about 75 s a run with
+   20 ps steps (see the length of the testmode bench below).
 
 Offset operating point at ff_cold
    With the extracted core, the low-range operating point with 500 uA of
