@@ -2,13 +2,19 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture link check test layout-rules signoff q1-current crossings clean
+.PHONY: all layout picture link model check test layout-rules signoff q1-current crossings clean
 
-all: layout link
+all: layout model link
 
 include rtl/rules.mk
 
 layout: build/layout/horlux_core.gds
+
+model: build/model/horlux.osdi
+
+build/model/horlux.osdi: model/horlux.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 build/layout/horlux_core.gds: layout/horlux_core.py
 	@mkdir -p $(@D)
@@ -27,7 +33,7 @@ test: ctrl-rtl ctrl-test
 layout-rules: build/layout/horlux_core.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/horlux_core.gds
 
-signoff: ctrl-rtl layout
+signoff: ctrl-rtl layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "CPU time of each bench, all its runs:"
 	@for bench in build/signoff/horlux/spec/*/; do \
