@@ -2,9 +2,9 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture link model check test layout-rules signoff q1-current crossings clean
+.PHONY: all layout picture headline plots results model check test layout-rules signoff q1-current crossings clean
 
-all: layout model link
+all: layout model headline
 
 include rtl/rules.mk
 
@@ -24,8 +24,23 @@ build/layout/horlux_core.gds: layout/horlux_core.py
 picture: build/layout/horlux_core.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/horlux_core.png
 
-link: ctrl-rtl layout
-	signoff sim signoff/horlux.toml link --corner tt
+# the ac, noise and link benches at tt, for their headline figures
+HEADLINE := build/headline
+headline: ctrl-rtl layout model
+	@mkdir -p $(HEADLINE)
+	signoff sim signoff/horlux.toml ac noise link --corner tt --out $(HEADLINE) > $(HEADLINE).log || { cat $(HEADLINE).log; exit 1; }
+	@grep -E '^row (z_high|z_low|bw_high|bw_low|noise_in|function|function_low),' $(HEADLINE).log
+
+# The datasheet's plots are committed, so they are remade only on request.
+PLOTS := build/plots
+plots: ctrl-rtl layout model model-thd
+	signoff sim signoff/horlux.toml ac --corner tt,ss_cold,ff_hot --out $(PLOTS)/ac
+	signoff sim signoff/horlux.toml noise link system --corner tt --out $(PLOTS)/tt
+	python3 -m horlux.plots --ac $(PLOTS)/ac/spec/ac --tt $(PLOTS)/tt/spec --thd $(MODEL_THD) --out doc/plots
+
+# the datasheet's table from the last sign-off run
+results:
+	python3 -m horlux.datasheet --values build/signoff/horlux/spec/values.csv --out doc/results.rst
 
 test: ctrl-rtl ctrl-test
 	python3 -m pytest -q tests

@@ -17,10 +17,13 @@ VU2 U2_S 0 0
 * under the same name, and its flatness from ten times its low corner to 100 MHz.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * high range
 ac dec 40 100 10g
 let zdb = db(v(outp,outn))
+wrdata z_high.txt zdb
 meas ac z_high_dbohm find zdb at=10meg
 let edge = z_high_dbohm - 3
 meas ac bw_high when zdb=edge fall=last
@@ -45,6 +48,7 @@ alterparam lo=1
 reset
 ac dec 40 10 10g
 let zdb = db(v(outp,outn))
+wrdata z_low.txt zdb
 meas ac z_low_dbohm find zdb at=10meg
 let edge = z_low_dbohm - 3
 meas ac bw_low when zdb=edge fall=last

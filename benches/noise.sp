@@ -22,6 +22,10 @@ noise v(outp,outn) ipd dec 40 100k 600meg
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 print in_rms_na
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata in_density.txt inoise_spectrum
 
 * differential output noise
 * The band runs to 20 GHz, far past the 1.6 GHz bandwidth and the post-amplifier's pole, so it
