@@ -48,14 +48,26 @@ test: ctrl-rtl ctrl-test
 layout-rules: build/layout/horlux_core.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/horlux_core.gds
 
+# The configurations run side by side, because the drawn core's DRC and LVS take one core each
+# while the front end's runs fill the others.
 signoff: ctrl-rtl layout model
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "CPU time of each bench, all its runs:"
-	@for bench in build/signoff/horlux/spec/*/; do \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "signoff run $$config:"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; \
+	echo "CPU time of each bench, all its runs:"; \
+	for bench in build/signoff/horlux/spec/*/; do \
 	  grep -h '^cpu_s = ' $$bench*/run.log | awk -v name=$$(basename $$bench) '{total += $$3} END {printf "  %-10s %6.0f s\n", name, total}'; \
-	done
-	@echo "open items (signoff/pending):"
-	@grep -v '^#' signoff/pending
+	done; \
+	echo "open items (signoff/pending):"; \
+	grep -v '^#' signoff/pending; \
+	exit $$status
 
 check: test layout-rules signoff
 
