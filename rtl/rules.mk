@@ -3,8 +3,9 @@ CTRL_TB := rtl/horlux_ctrl_tb.sv
 CTRL_BUILD := build/rtl
 IVERILOG ?= iverilog
 VVP ?= vvp
+CTRL_FLOW_DIR ?= build/ctrl_flow
 
-.PHONY: ctrl-rtl ctrl-test
+.PHONY: ctrl-rtl ctrl-test ctrl-flow
 
 ctrl-rtl: $(CTRL_BUILD)/horlux_ctrl.vvp
 
@@ -21,3 +22,7 @@ ctrl-test: $(CTRL_BUILD)/horlux_ctrl_tb.vvp
 	$(VVP) -n $< | tee $(CTRL_BUILD)/horlux_ctrl_tb.log
 	grep -qx 'failures = 0' $(CTRL_BUILD)/horlux_ctrl_tb.log
 	grep -qx 'unknown_outputs = 0' $(CTRL_BUILD)/horlux_ctrl_tb.log
+
+# the routed controller's slacks and violations, by the same script as the bench ctrl_flow
+ctrl-flow:
+	rtl/flow/run.sh $(CTRL_FLOW_DIR)
