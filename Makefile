@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture link model check test layout-rules signoff q1-current crossings clean
+.PHONY: all layout picture link model model-fit model-thd model-prbs check test layout-rules signoff q1-current crossings clean
 
 all: layout model link
 
@@ -15,6 +15,23 @@ model: build/model/horlux.osdi
 build/model/horlux.osdi: model/horlux.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# The long records on the model take the parameters that the model bench fits at tt.
+MODEL_FIT := build/model/tt
+MODEL_CARD := $(MODEL_FIT)/spec/model/tt/horlux_model.spice
+
+model-fit: $(MODEL_CARD)
+
+$(MODEL_CARD): build/model/horlux.osdi build/layout/horlux_core.gds horlux/model_bench.py horlux/model_fit.py \
+		signoff/horlux.toml benches/harness.spice $(wildcard netlists/*.spice)
+	signoff sim signoff/horlux.toml model --corner tt --out $(MODEL_FIT)
+	test -f $@
+
+model-thd: $(MODEL_CARD)
+	python3 -m horlux.model_records thd --card $(MODEL_CARD) --out build/model
+
+model-prbs: $(MODEL_CARD)
+	python3 -m horlux.model_records prbs --card $(MODEL_CARD) --out build/model
 
 build/layout/horlux_core.gds: layout/horlux_core.py
 	@mkdir -p $(@D)
@@ -37,7 +54,7 @@ signoff: ctrl-rtl layout model
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "CPU time of each bench, all its runs:"
 	@for bench in build/signoff/horlux/spec/*/; do \
-	  grep -h '^cpu_s = ' $$bench*/run.log | awk -v name=$$(basename $$bench) '{total += $$3} END {printf "  %-10s %6.0f s\n", name, total}'; \
+	  cat $$bench*/run.log $$bench*/command.log 2>/dev/null | grep '^cpu_s = ' | awk -v name=$$(basename $$bench) '{total += $$3} END {printf "  %-10s %6.0f s\n", name, total}'; \
 	done
 	@echo "open items (signoff/pending):"
 	@grep -v '^#' signoff/pending

@@ -319,8 +319,8 @@ The cases and their fixes:
        open.
      - ``benches/lvlshift_cross.sp`` at three settings; ``signoff/pending``.
 
-Review of the work for the drawn core
--------------------------------------
+Review of the work for the drawn core and the model
+---------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -348,6 +348,27 @@ Review of the work for the drawn core
        The layout fault patches the layout script and rebuilds the GDS.
      - ``[[fault]]`` entries in ``signoff/horlux.toml`` (row ``z_high``) and
        ``signoff/horlux_core.toml`` (``make layout-rules``).
+   * - P3
+     - A C_F1 slip of two times moves the 10 MHz transimpedance by 0.0002 dB,
+       and ``model_bw`` compares the model with the same faulted
+       transistors, so no row fails.
+     - medium
+     - Rows of the project's own hold the model's fitted transimpedances and
+       fitted high-range bandwidth to the specification's limits.
+     - model bench, rows ``fit_z_high``, ``fit_z_low`` and ``fit_bw_high``.
+       The planted fault that moves a figure of the model is not built yet
+       (``signoff/pending``).
+   * - P4
+     - Compression fitted from the DC transfer finds nothing, because the DC
+       loop holds the output within 15 mV from 0 to 500 uA, so ``dr_db`` is
+       undefined.
+     - medium
+     - The model bench steps a 50 MHz sine through seven amplitudes in each
+       range with the loop closed and sets V_sat from the -30 dBc input.
+       ``dr_db`` is the low range's largest input over the high range's
+       noise, printed with ``dr_high_db`` and ``dr_low_db``.
+     - model bench at tt, ss_cold and ff_hot; pytest cases of
+       ``horlux/model_fit.py``.
 
 Review of the changes for the drawn core
 ----------------------------------------

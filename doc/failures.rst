@@ -253,3 +253,51 @@ Length of the testmode bench
    whole sign-off past 30 minutes. With 40 ps steps a run takes about 45 s,
    the transimpedance moves by under 0.01 % and the step-derived bandwidth
    by under 1 %.
+
+Model
+-----
+
+Rising noise of the model
+   The model's .noise input current was white only. Its rising term was a
+   ``ddt()`` of the noise node's voltage added to the input current, and
+   ngspice's .noise gave no noise through that term, so the term added
+   nothing at any frequency. The capacitor is now a branch of its own, and
+   its current reaches the input through a 1 Ohm node. The model's pytest
+   cases hold the density to i_white^2 + (i_f2 f)^2 in both ranges.
+
+Model transients that crawled
+   The capacitor was first placed on the input itself (1 fF, to keep its
+   load small), behind a 1 Ohm noise node and then behind a noise voltage
+   source. Either way a PRBS record of the model advanced in steps of about
+   10 fs and was stopped after minutes. The capacitor is now 1 pF behind a
+   noise voltage source, which nothing drives in a transient, and the input
+   carries no capacitor.
+
+Implicit equations of the two poles
+   With the pole equations written as ``ddt(V(state)) / w0``, OpenVAF added
+   implicit equations for the derivatives, and a PRBS through the model
+   stopped at 18 ns on 'Timestep too small' at one of them. The equations
+   are now scaled by a fixed 0.1 ns, so each charge is a node voltage
+   times a constant and the state stays continuous when the range changes
+   w0.
+
+Aborted transients that passed
+   A transient that stopped on 'Timestep too small' printed no error line,
+   and the rest of the control section ran on, so the model bench read a
+   sweep whose end was zeros. The project's ngspice runner now voids a run
+   on 'Timestep too small' or 'simulation(s) aborted'.
+
+Amplitude sweep of the extracted front end
+   With a 40 ps step limit, the 50 MHz amplitude sweep in the high range
+   stopped on 'Timestep too small' at tt, at the PWL corner into its top
+   level (179 uA) and, with smooth steps, at the stop time. The amplitude
+   now steps through tanh edges with no PWL corner, and the step limit is
+   37 ps, with which the sweep ran through at tt, ss_cold and ff_hot.
+
+Compression of the low range
+   A tanh fitted to the fundamental of the low range's amplitude sweep gave
+   V_sat = 1.69 V at tt, because the gain rises by 8 % near 1 mA before it
+   falls, where the follower's sink runs out on one side. That model put
+   the -30 dBc input at 3.4 mA against 0.8 mA on the transistors. V_sat is
+   now set so that the model's THD reaches -30 dBc at the transistors'
+   input in each range.

@@ -17,6 +17,22 @@ def prbs7(count=127, seed=0x7F):
     return bits
 
 
+TAPS = {7: 6, 9: 5, 11: 9, 15: 14, 23: 18, 31: 28}
+
+
+def sequence(order, count=None):
+    """Bits of the PRBS of x^order + x^tap + 1 from the all-ones state, one period unless count is given."""
+    if order not in TAPS:
+        raise ValueError(f"no PRBS of order {order}; orders {sorted(TAPS)}")
+    mask = (1 << order) - 1
+    state, bits = mask, []
+    for _ in range(mask if count is None else count):
+        bit = ((state >> (order - 1)) ^ (state >> (TAPS[order] - 1))) & 1
+        state = ((state << 1) | bit) & mask
+        bits.append(bit)
+    return bits
+
+
 def pwl(bits, period, edge, low, high, starts, between, ramp=0.0):
     """Points of a PWL that holds between, then plays the bits at each start, returning to between after each.
 

@@ -48,12 +48,23 @@ def run(deck, folder=None, name="deck.sp"):
         raise SimulationError("ngspice is not installed") from None
     log = result.stdout + result.stderr
     (folder / (Path(name).stem + ".log")).write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)
-              and "no error" not in line.lower()]
+    errors = failures(log)
     if result.returncode != 0 or errors:
         detail = "\n".join(errors[:5]) or log[-2000:]
         raise SimulationError(f"ngspice failed on {folder / name} (exit {result.returncode}):\n{detail}")
     return log
+
+
+def failures(log):
+    """Lines of an ngspice log that void the run.
+
+    A transient that stops on 'Timestep too small' prints no error line, and
+    the control section carries on with the record that it left, so the abort
+    is looked for by name.
+    """
+    return [line for line in log.splitlines()
+            if (re.search(r"\berror\b", line, re.IGNORECASE) and "no error" not in line.lower())
+            or re.search(r"timestep too small|simulation\(s\) aborted", line, re.IGNORECASE)]
 
 
 def figures(log, names):

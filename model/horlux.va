@@ -6,7 +6,7 @@ module horlux(in, outp, outn, lo, inj_on, unit1, unit2);
     output outp, outn;
     input lo, inj_on, unit1, unit2;
     electrical in, outp, outn, lo, inj_on, unit1, unit2;
-    electrical state, slope, noise_voltage;
+    electrical state, slope, noise_voltage, noise_current;
 
     // transimpedance, differential, each range
     parameter real z_high = 3162.0 from (0:inf);
@@ -18,16 +18,19 @@ module horlux(in, outp, outn, lo, inj_on, unit1, unit2);
     parameter real f0_low = 1.6e9 from (0:inf);
     parameter real q_low = 0.6 from (0:inf);
 
-    // input noise current density, i_white^2 + (i_f2 f)^2 in A^2/Hz
+    // input noise current density, i_white^2 + (i_f2 f)^2 in A^2/Hz, each range
     parameter real i_white = 5e-12 from [0:inf);
     parameter real i_f2 = 1e-20 from [0:inf);
+    parameter real i_white_low = i_white from [0:inf);
+    parameter real i_f2_low = i_f2 from [0:inf);
 
     // output compression, vsat tanh(v / vsat)
     parameter real vsat_high = 0.5 from (0:inf);
     parameter real vsat_low = 0.5 from (0:inf);
 
-    // injector, a unit current of each range times the gain
+    // injector, a unit current of each range times its gain
     parameter real inj_gain = 1.0 from (0:inf);
+    parameter real inj_gain_low = inj_gain from (0:inf);
     parameter real i_unit_high = 10e-6 from (0:inf);
     parameter real i_unit_low = 50e-6 from (0:inf);
 
@@ -41,7 +44,9 @@ module horlux(in, outp, outn, lo, inj_on, unit1, unit2);
     // The rising noise is a white voltage across c_noise, so its current grows as 2 pi f c_noise.
     parameter real c_noise = 1e-12 from (0:inf);
 
-    real low, on, levels, z, f0, q, vsat, i_sense, drive, w0, e_noise;
+    localparam real scale = 1e-10;
+
+    real low, on, levels, z, f0, q, vsat, gain, i_noise, i_rising, i_sense, drive, w0, e_noise;
 
     analog begin
         // control levels
@@ -55,22 +60,34 @@ module horlux(in, outp, outn, lo, inj_on, unit1, unit2);
         f0 = f0_high + (f0_low - f0_high) * low;
         q = q_high + (q_low - q_high) * low;
         vsat = vsat_high + (vsat_low - vsat_high) * low;
+        gain = inj_gain + (inj_gain_low - inj_gain) * low;
+        i_noise = i_white + (i_white_low - i_white) * low;
+        i_rising = i_f2 + (i_f2_low - i_f2) * low;
 
-        // input node, injector and noise
+        // input node and injector
         I(in) <+ (V(in) - v_in) / r_in;
-        I(in) <+ -inj_gain * (i_unit_high + (i_unit_low - i_unit_high) * low) * levels * on;
-        I(in) <+ white_noise(i_white * i_white, "white");
-        e_noise = i_f2 / (2.0 * `M_PI * c_noise);
-        I(noise_voltage) <+ V(noise_voltage);
-        I(noise_voltage) <+ white_noise(e_noise * e_noise, "rising");
-        I(in) <+ ddt(c_noise * V(noise_voltage));
+        I(in) <+ -gain * (i_unit_high + (i_unit_low - i_unit_high) * low) * levels * on;
+
+        // input noise
+        I(in) <+ white_noise(i_noise * i_noise, "white");
+        // The capacitor is a branch of its own and its current reaches the input through a 1 Ohm node,
+        // because a ddt() of another node's voltage added to I(in) gave no noise in ngspice's .noise.
+        // The 1 Ohm node stays flat to 1 / (2 pi 1 Ohm c_noise), far above the band.
+        e_noise = i_rising / (2.0 * `M_PI * c_noise);
+        V(noise_voltage) <+ white_noise(e_noise * e_noise, "rising");
+        I(noise_voltage, noise_current) <+ ddt(c_noise * V(noise_voltage, noise_current));
+        I(noise_current) <+ V(noise_current);
+        I(in) <+ V(noise_current);
 
         // two poles
+        // The equations are scaled by a fixed time rather than by 1/w0. A ddt() divided by w0 made
+        // OpenVAF add implicit equations, on which ngspice stopped with 'Timestep too small' under a
+        // PRBS, and a charge of V(state)/w0 would make the state jump when the range changes w0.
         i_sense = (V(in) - v_in) / r_in;
         drive = z * i_sense;
         w0 = 2.0 * `M_PI * f0;
-        I(state) <+ ddt(V(state)) / w0 - V(slope);
-        I(slope) <+ ddt(V(slope)) / w0 - (drive - V(state) - V(slope) / q);
+        I(state) <+ ddt(scale * V(state)) - scale * w0 * V(slope);
+        I(slope) <+ ddt(scale * V(slope)) - scale * w0 * (drive - V(state) - V(slope) / q);
 
         // compression
         V(outp) <+ v_cm + 0.5 * vsat * tanh(V(state) / vsat);

@@ -3,6 +3,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 from horlux import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -26,3 +28,21 @@ def test_committed_sources_match_their_generator():
     for name, arguments in (("prbs7.spice", []), ("prbs7_system.spice", ["--start", "120e-6", "120.4e-6", "--ramp", "5e-6"])):
         made = subprocess.run([sys.executable, "-m", "horlux.prbs", *arguments], capture_output=True, text=True, cwd=ROOT, check=True)
         assert made.stdout == (ROOT / "benches" / name).read_text()
+
+
+def test_sequence_of_order_7_is_prbs7():
+    assert prbs.sequence(7) == prbs.prbs7()
+
+
+@pytest.mark.parametrize("order", [9, 11])
+def test_longer_sequences_have_their_period_and_balance(order):
+    bits = prbs.sequence(order, 2 * (2 ** order - 1))
+    period = 2 ** order - 1
+    assert bits[:period] == bits[period:]
+    assert sum(bits[:period]) == 2 ** (order - 1)
+    assert len({tuple(bits[k:k + order]) for k in range(period)}) == period
+
+
+def test_unknown_order_fails():
+    with pytest.raises(ValueError, match="order 8"):
+        prbs.sequence(8)
