@@ -2,7 +2,7 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 PYTHON_EXE ?= python3
 
-.PHONY: all layout picture headline plots results model check test layout-rules signoff q1-current crossings clean
+.PHONY: all layout picture headline plots results model model-fit model-thd model-prbs check test layout-rules signoff q1-current crossings clean
 
 all: layout model headline
 
@@ -15,6 +15,23 @@ model: build/model/horlux.osdi
 build/model/horlux.osdi: model/horlux.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# The long records on the model take the parameters that the model bench fits at tt.
+MODEL_FIT := build/model/tt
+MODEL_CARD := $(MODEL_FIT)/spec/model/tt/horlux_model.spice
+
+model-fit: $(MODEL_CARD)
+
+$(MODEL_CARD): build/model/horlux.osdi build/layout/horlux_core.gds horlux/model_bench.py horlux/model_fit.py \
+		signoff/horlux.toml benches/harness.spice $(wildcard netlists/*.spice)
+	signoff sim signoff/horlux.toml model --corner tt --out $(MODEL_FIT)
+	test -f $@
+
+model-thd: $(MODEL_CARD)
+	python3 -m horlux.model_records thd --card $(MODEL_CARD) --out build/model
+
+model-prbs: $(MODEL_CARD)
+	python3 -m horlux.model_records prbs --card $(MODEL_CARD) --out build/model
 
 build/layout/horlux_core.gds: layout/horlux_core.py
 	@mkdir -p $(@D)
@@ -36,7 +53,7 @@ PLOTS := build/plots
 plots: ctrl-rtl layout model model-thd
 	signoff sim signoff/horlux.toml ac --corner tt,ss_cold,ff_hot --out $(PLOTS)/ac
 	signoff sim signoff/horlux.toml noise link system --corner tt --out $(PLOTS)/tt
-	python3 -m horlux.plots --ac $(PLOTS)/ac/spec/ac --tt $(PLOTS)/tt/spec --thd $(MODEL_THD) --out doc/plots
+	python3 -m horlux.plots --ac $(PLOTS)/ac/spec/ac --tt $(PLOTS)/tt/spec --thd build/model/model_thd/thd.csv --out doc/plots
 
 # the datasheet's table from the last sign-off run
 results:
@@ -63,7 +80,7 @@ signoff: ctrl-rtl layout model
 	done; \
 	echo "CPU time of each bench, all its runs:"; \
 	for bench in build/signoff/horlux/spec/*/; do \
-	  grep -h '^cpu_s = ' $$bench*/run.log | awk -v name=$$(basename $$bench) '{total += $$3} END {printf "  %-10s %6.0f s\n", name, total}'; \
+	  cat $$bench*/run.log $$bench*/command.log 2>/dev/null | grep '^cpu_s = ' | awk -v name=$$(basename $$bench) '{total += $$3} END {printf "  %-10s %6.0f s\n", name, total}'; \
 	done; \
 	echo "open items (signoff/pending):"; \
 	grep -v '^#' signoff/pending; \

@@ -1,4 +1,5 @@
 import argparse
+import csv
 import sys
 from pathlib import Path
 
@@ -45,16 +46,27 @@ def noise(tt_runs, out):
 
 
 def thd(table, out):
-    rows = np.loadtxt(table, ndmin=2)
-    if rows.shape[1] != 3:
-        raise RecordError(f"{table}: expected columns amplitude, THD high, THD low")
+    """THD at 50 MHz from make model-thd: the model's curves and the transistors' points of each range."""
+    curves = {}
+    with open(table, newline="") as handle:
+        for line in csv.DictReader(handle):
+            key = (line["source"], line["range"])
+            curves.setdefault(key, []).append((float(line["amplitude_ua"]), float(line["thd_dbc"])))
+    if ("model", "high") not in curves or ("model", "low") not in curves:
+        raise RecordError(f"{table}: no model curve of each range")
     figure, axis = plt.subplots()
-    axis.semilogx(rows[:, 0] * 1e3, rows[:, 1], "o-", label="high range")
-    axis.semilogx(rows[:, 0] * 1e3, rows[:, 2], "s-", label="low range")
+    for (source, range_name), points in sorted(curves.items()):
+        amplitude, distortion = np.array(sorted(points)).T
+        colour = "tab:blue" if range_name == "high" else "tab:orange"
+        if source == "model":
+            axis.semilogx(amplitude, distortion, "-", color=colour, label=f"{range_name} range, model")
+        else:
+            axis.semilogx(amplitude, distortion, "o", color=colour, markersize=3,
+                          label=f"{range_name} range, {source}")
     axis.axhline(-30, color="grey", linestyle="--", linewidth=0.8)
-    axis.set_xlabel("input amplitude, peak-to-peak (mA)")
+    axis.set_xlabel("input amplitude, peak (uA)")
     axis.set_ylabel("THD at 50 MHz (dBc)")
-    axis.legend()
+    axis.legend(fontsize=7)
     save(figure, out / "thd.png")
 
 
@@ -102,7 +114,7 @@ def main(argv=None):
         thd(args.thd, args.out)
         eye(args.tt, args.out)
         steps(args.tt, args.out)
-    except (RecordError, OSError, ValueError) as error:
+    except (RecordError, OSError, ValueError, KeyError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0
