@@ -359,10 +359,11 @@ Review of the work for the drawn core and the model
        transimpedance.
      - model bench, rows ``fit_z_high``, ``fit_z_low`` and ``fit_bw_high``.
        The planted fault ``rf1_short`` draws and netlists every R_F1 unit
-       7.45 um long instead of 9.45 um, so R_F1 falls to about 2.0 kOhm and
-       the high range to 66.9 dBOhm at ff_hot (ac bench on the extracted
-       core, ``signoff sim`` at ff_hot, against 68.84 dBOhm without it),
-       1.1 dB under the limit. The row ``fit_z_high`` catches it.
+       7.45 um long instead of 9.45 um, so R_F1 falls to about 2.0 kOhm. On
+       the patched copy the model bench at ff_hot (``signoff sim``, extracted
+       core) fits 66.89 dBOhm against 68.85 dBOhm without it, 1.1 dB under
+       the limit, while ``bw_error_pct`` stays at 0.09 %. The row
+       ``fit_z_high`` catches it.
    * - P4
      - Compression fitted from the DC transfer finds nothing, because the DC
        loop holds the output within 15 mV from 0 to 500 uA, so ``dr_db`` is
