@@ -105,11 +105,13 @@ Faults in the plan
      - A dropped TEST_EN leaves the injector stepping on live data, and a
        RANGE_LO change mid-sequence returns a wrong figure with no flag.
      - medium
-     - The controller gates its injector outputs with TEST_EN itself, so a
-       falling TEST_EN clears them at once. RANGE_LO is latched when the
-       sequence starts.
-     - controller testbench (``make ctrl-test``), cases for a drop and a
-       toggle in each phase, a stopped clock and a reset mid-sequence.
+     - A low TEST_EN sets an abort flop asynchronously. The flop and
+       TEST_EN itself clear the units and TEST_MARK at once, and INJ_ON
+       falls at the next clock edge. RANGE_LO is latched when the sequence
+       starts and held until INJ_ON has fallen.
+     - controller testbench (``make ctrl-test``) and the ctrl bench around
+       the front end's model: a drop in each phase, a glitch, RANGE_LO
+       toggled in the sequence, a stopped clock and a reset mid-sequence.
    * - R11
      - Full-swing steering gates inject as much charge as 200 ps of the
        step, and level 2 switches two pairs, so the step-derived bandwidth
@@ -218,9 +220,11 @@ table keeps each case with what the simulations of the first cut show.
        drop the injector for a moment without aborting the sequence, and
        inj_on falls with the units.
      - low
-     - Open. An abort flop set by TEST_EN low and a delayed fall of INJ_ON
-       in the injector would remove both.
-     - controller testbench (the glitch cases are not in it yet).
+     - An abort flop set asynchronously by a low TEST_EN ends the
+       sequence on any low pulse, and INJ_ON falls at the first clock edge
+       after the units.
+     - controller testbench, a glitch in every phase; ctrl bench scenario
+       ``glitch_level2``; planted fault ``abort_only_in_steps``.
    * - C7
      - The low-range correction range at ff_hot is about 2.5 sigma of the
        follower-base offset, so one sample in nine may rail.

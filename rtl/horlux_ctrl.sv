@@ -21,6 +21,8 @@ module horlux_ctrl (
     logic [1:0] test_en_sync;
     logic [1:0] range_sync;
     logic       test_en_last;
+    logic       abort_set_n;
+    logic       aborted;
     logic       running;
     logic [9:0] count;
     logic [9:0] count_next;
@@ -49,11 +51,28 @@ module horlux_ctrl (
 
     assign start = test_en_sync[1] && !test_en_last;
 
+    // The abort flag is set asynchronously by any low level of test_en, so a
+    // glitch that no clock edge samples still ends the sequence. It holds
+    // while the sequence runs and clears once the controller is idle.
+    assign abort_set_n = test_en && rst_n;
+
+    always_ff @(posedge clk or negedge abort_set_n) begin
+        if (!abort_set_n)
+            aborted <= 1'b1;
+        else
+            aborted <= aborted && running;
+    end
+
     // step decode
     assign count_next  = count + 10'd1;
     assign level1_next = (count_next >= SETTLE_CLOCKS) && count_next[5];
     assign level2_next = level1_next && count_next[6];
 
+    // The units fall at the end of the sequence and the injector one clock
+    // later, so no unit is ever steered into IN from a source that is
+    // powering down. After an abort the units are already off, so the
+    // injector falls at the first edge. An abort that lands within a flop's
+    // setup time of that edge can take one clock more.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             running     <= 1'b0;
@@ -64,9 +83,9 @@ module horlux_ctrl (
             unit2_q     <= 1'b0;
             test_mark_q <= 1'b0;
         end else if (running) begin
-            if (!test_en_sync[1] || count == LAST_COUNT) begin
+            if (aborted || count == LAST_COUNT) begin
                 running     <= 1'b0;
-                inj_on_q    <= 1'b0;
+                inj_on_q    <= !aborted;
                 unit1_q     <= 1'b0;
                 unit2_q     <= 1'b0;
                 test_mark_q <= 1'b0;
@@ -77,19 +96,22 @@ module horlux_ctrl (
                 test_mark_q <= level1_next;
             end
         end else begin
-            range_q     <= range_sync[1];
-            if (start) begin
-                running     <= 1'b1;
-                count       <= '0;
-                inj_on_q    <= 1'b1;
+            inj_on_q <= 1'b0;
+            // range latched until the injector is off
+            if (!inj_on_q)
+                range_q <= range_sync[1];
+            if (start && !aborted) begin
+                running  <= 1'b1;
+                count    <= '0;
+                inj_on_q <= 1'b1;
             end
         end
     end
 
-    // A falling test_en clears the injector at once, without waiting for its synchroniser.
-    assign inj_on    = inj_on_q && test_en;
-    assign unit1     = unit1_q && test_en;
-    assign unit2     = unit2_q && test_en;
-    assign test_mark = test_mark_q && test_en;
+    // A falling test_en clears the units and the mark at once, without waiting for the abort flag.
+    assign inj_on    = inj_on_q;
+    assign unit1     = unit1_q && test_en && !aborted;
+    assign unit2     = unit2_q && test_en && !aborted;
+    assign test_mark = test_mark_q && test_en && !aborted;
 
 endmodule

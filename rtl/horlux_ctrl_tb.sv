@@ -29,16 +29,22 @@ module horlux_ctrl_tb;
     task automatic check(input logic condition, input string message);
         if (condition !== 1'b1) begin
             failures++;
-            $display("FAIL at %0t ns: %s", $time, message);
+            $display("FAIL at %0t: %s", $realtime, message);
         end
     endtask
 
     // reference model, written from the step table rather than the counter
     logic model_sync_a, model_sync_b, model_sync_c, model_range_a, model_range_b;
-    logic model_running, model_range;
+    logic model_running, model_power_down, model_aborted, model_range;
     int   model_elapsed;
 
+    // any low level of test_en or rst_n aborts, whether or not a clock edge sees it
+    always @(test_en or rst_n) begin
+        if (test_en !== 1'b1 || rst_n !== 1'b1) model_aborted = 1'b1;
+    end
+
     always @(posedge clk or negedge rst_n) begin
+        logic was_running, was_aborted;
         if (rst_n !== 1'b1) begin
             model_sync_a = 1'b1;
             model_sync_b = 1'b1;
@@ -46,21 +52,29 @@ module horlux_ctrl_tb;
             model_range_a = 1'b0;
             model_range_b = 1'b0;
             model_running = 1'b0;
+            model_power_down = 1'b0;
             model_elapsed = 0;
             model_range = 1'b0;
         end else begin
+            was_running = model_running;
+            was_aborted = model_aborted;
             if (model_running) begin
-                if (!model_sync_b || model_elapsed == SEQUENCE_CLOCKS - 1)
+                // the units fall at the end and the injector one clock later, at once after an abort
+                if (model_aborted || model_elapsed == SEQUENCE_CLOCKS - 1) begin
                     model_running = 1'b0;
-                else
+                    model_power_down = !model_aborted;
+                end else begin
                     model_elapsed++;
+                end
             end else begin
-                model_range = model_range_b;
-                if (model_sync_b && !model_sync_c) begin
+                if (!model_power_down) model_range = model_range_b;
+                model_power_down = 1'b0;
+                if (model_sync_b && !model_sync_c && !model_aborted) begin
                     model_running = 1'b1;
                     model_elapsed = 0;
                 end
             end
+            model_aborted = (was_aborted && was_running) || test_en !== 1'b1;
             model_sync_c = model_sync_b;
             model_sync_b = model_sync_a;
             model_sync_a = test_en;
@@ -95,9 +109,9 @@ module horlux_ctrl_tb;
         cycle++;
         if (checking) begin
             kind = model_step_kind();
-            check(inj_on === (model_running && test_en), "inj_on differs from the model");
-            check(unit1 === ((kind == 1 || kind == 3) && test_en), "unit1 differs from the model");
-            check(unit2 === (kind == 3 && test_en), "unit2 differs from the model");
+            check(inj_on === (model_running || model_power_down), "inj_on differs from the model");
+            check(unit1 === ((kind == 1 || kind == 3) && test_en && !model_aborted), "unit1 differs from the model");
+            check(unit2 === (kind == 3 && test_en && !model_aborted), "unit2 differs from the model");
             check(test_mark === unit1, "test_mark differs from unit1");
             check(range_q === model_range, "range_q differs from the model");
             check(!(unit1 || unit2) || inj_on, "unit on with the injector off");
@@ -158,7 +172,7 @@ module horlux_ctrl_tb;
         clocks(5);
         test_en = 1'b1;
         clocks(SEQUENCE_CLOCKS + 10);
-        check(inj_clocks == SEQUENCE_CLOCKS, $sformatf("inj_on high for %0d clocks", inj_clocks));
+        check(inj_clocks == SEQUENCE_CLOCKS + 1, $sformatf("inj_on high for %0d clocks", inj_clocks));
         check(mark_pulses == 8, $sformatf("%0d test_mark pulses", mark_pulses));
         check(unit2_pulses == 4, $sformatf("%0d level-2 steps", unit2_pulses));
         check(bad_mark_widths == 0, "test_mark pulse not 32 clocks wide");
@@ -179,13 +193,31 @@ module horlux_ctrl_tb;
     int phase_offset[6] = '{100, 256 + 10, 288 + 10, 320 + 10, 352 + 10, 736 + 10};
     string phase_name[6] = '{"settle", "first off", "level 1", "second off", "level 2", "last level 2"};
 
-    task automatic drop_in_phase(input int phase);
+    // RANGE_LO is toggled a few clocks before the abort, so range_q must hold until the injector is off.
+    task automatic drop_in_phase(input int phase, input logic glitch);
+        logic latched;
+        string where;
+        where = {glitch ? "glitch in " : "drop in ", phase_name[phase]};
+        latched = range_lo;
         test_en = 1'b1;
-        clocks(phase_offset[phase]);
+        clocks(phase_offset[phase] - 4);
+        range_lo = ~range_lo;
+        clocks(4);
         test_en = 1'b0;
-        #1 expect_idle({"1 ns after test_en fell in ", phase_name[phase]});
-        clocks(20);
-        expect_idle({"after abort in ", phase_name[phase]});
+        #1 check({unit1, unit2, test_mark} === 3'b0, {"units or mark on 1 ns after the ", where});
+        check(range_q === latched, {"range_q moved before the end of the sequence, ", where});
+        // a 2 ns glitch between clock edges, which no edge samples
+        if (glitch) #1 test_en = 1'b1;
+        clocks(1);
+        expect_idle({"one clock after the ", where});
+        check(range_q === latched, {"range_q moved with the injector, ", where});
+        clocks(3);
+        check(range_q === range_lo, {"range_q not following after the ", where});
+        clocks(SEQUENCE_CLOCKS);
+        expect_idle({"long after the ", where});
+        test_en = 1'b0;
+        range_lo = latched;
+        clocks(5);
     endtask
 
     task automatic toggle_in_phase(input int phase);
@@ -206,6 +238,7 @@ module horlux_ctrl_tb;
     endtask
 
     initial begin
+        $timeformat(-9, 3, " ns", 0);
         #1 rst_n = 1'b0;
         #1 checking = 1'b1;
         clock_running = 1'b1;
@@ -233,8 +266,26 @@ module horlux_ctrl_tb;
         normal_sequence(1'b0);
         normal_sequence(1'b1);
 
-        // test_en dropped in each phase
-        for (int phase = 0; phase < 6; phase++) drop_in_phase(phase);
+        // test_en dropped, and a glitch, in each phase
+        for (int phase = 0; phase < 6; phase++) drop_in_phase(phase, 1'b0);
+        for (int phase = 0; phase < 6; phase++) drop_in_phase(phase, 1'b1);
+        range_lo = 1'b1;
+        clocks(3);
+        for (int phase = 0; phase < 6; phase++) drop_in_phase(phase, 1'b1);
+        range_lo = 1'b0;
+        clocks(3);
+
+        // A glitch across a clock edge is sampled, so its rising edge starts a new sequence.
+        test_en = 1'b1;
+        clocks(300);
+        #6 test_en = 1'b0;
+        #4 test_en = 1'b1;
+        #1 check({unit1, unit2, test_mark} === 3'b0, "units or mark on after a sampled glitch");
+        clocks(5);
+        check(inj_on === 1'b1 && unit1 === 1'b0, "no new sequence after a sampled glitch");
+        test_en = 1'b0;
+        clocks(5);
+        expect_idle("after the sequence restarted by a sampled glitch");
 
         // restart after an abort runs a full sequence
         normal_sequence(1'b0);
@@ -258,25 +309,38 @@ module horlux_ctrl_tb;
         check({inj_on, unit1, test_mark} === 3'b111, "level 1 lost while the clock stopped");
         clock_running = 1'b1;
         clocks(SEQUENCE_CLOCKS);
-        check(inj_clocks == SEQUENCE_CLOCKS, $sformatf("inj_on high for %0d clocks around a stop", inj_clocks));
+        check(inj_clocks == SEQUENCE_CLOCKS + 1, $sformatf("inj_on high for %0d clocks around a stop", inj_clocks));
         check(mark_pulses == 8, $sformatf("%0d test_mark pulses around a stop", mark_pulses));
         test_en = 1'b0;
         clocks(5);
 
-        // clock stopped: a drop of test_en and a reset both clear at once
+        // clock stopped: a drop of test_en clears the units at once and the injector at the first edge
         test_en = 1'b1;
         clocks(360);
         clock_running = 1'b0;
         #100 test_en = 1'b0;
         #100;
-        check({inj_on, unit1, unit2, test_mark} === 4'b0, "a drop of test_en did not clear with the clock stopped");
-        rst_n = 1'b0;
+        check({unit1, unit2, test_mark} === 3'b0, "a drop of test_en did not clear the units with the clock stopped");
+        check(inj_on === 1'b1, "the injector fell before a clock edge");
+        clock_running = 1'b1;
+        clocks(1);
+        expect_idle("one clock after the clock restarted");
+        clocks(5);
+
+        // clock stopped: a reset clears at once
+        test_en = 1'b1;
+        clocks(360);
+        check(unit2 === 1'b1, "not in level 2 before the reset with the clock stopped");
+        clock_running = 1'b0;
+        #100 rst_n = 1'b0;
         #1;
         check({range_q, inj_on, unit1, unit2, test_mark} === 5'b0, "reset with the clock stopped");
         #100 rst_n = 1'b1;
         clock_running = 1'b1;
         clocks(5);
         expect_idle("after a reset with the clock stopped");
+        test_en = 1'b0;
+        clocks(5);
 
         // reset mid-sequence with test_en held high
         range_lo = 1'b1;

@@ -5,9 +5,12 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 CTRL_FLOW_DIR ?= build/ctrl_flow
 
-.PHONY: ctrl-rtl ctrl-test ctrl-flow
+.PHONY: ctrl-rtl ctrl-test ctrl-flow ctrl-images
 
 ctrl-rtl: $(CTRL_BUILD)/horlux_ctrl.vvp
+
+# both images, for the ctrl bench, which builds them in its own folder (make ctrl-images CTRL_BUILD=DIR)
+ctrl-images: $(CTRL_BUILD)/horlux_ctrl.vvp $(CTRL_BUILD)/horlux_ctrl_tb.vvp
 
 # d_cosim takes the first top-level module as the device, so this image holds the controller alone
 $(CTRL_BUILD)/horlux_ctrl.vvp: $(CTRL_RTL)
