@@ -19,8 +19,11 @@ VDD VDD 0 pwl(0 0 5u {vdd})
 VDDD VDDD 0 pwl(0 0 5u 0 6u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.0001u {vddd})
 RRST RST_S RST_N 1k
-VCLK CLK_S 0 pulse(0 {vddd} 115u 100p 100p 4.9n 10n)
+VCLK CLK_T 0 pulse(0 {vddd} 115u 100p 100p 4.9n 10n)
 RCLK CLK_S CLK 50
+* One clock pulse at 10 us, during reset: d_cosim hands the controller its inputs only when one of
+* them changes, so without an input event while RST_N is low its registers never see the reset.
+VCLKR CLK_S CLK_T pwl(0 0 10u 0 10.0001u {vddd} 10.005u {vddd} 10.0051u 0)
 
 * high-range burst at 120 us, low range requested at 120.2 us, low-range burst at 120.4 us
 VRANGE RANGE_S 0 pwl(0 0 120.2u 0 120.2001u {vddd})

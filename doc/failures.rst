@@ -291,8 +291,11 @@ Amplitude sweep of the extracted front end
    With a 40 ps step limit, the 50 MHz amplitude sweep in the high range
    stopped on 'Timestep too small' at tt, at the PWL corner into its top
    level (179 uA) and, with smooth steps, at the stop time. The amplitude
-   now steps through tanh edges with no PWL corner, and the step limit is
-   37 ps, with which the sweep ran through at tt, ss_cold and ff_hot.
+   now steps through tanh edges with no PWL corner. The step limit is
+   150 ps, with which the sweeps and the injector steps ran through at all
+   five corners, with and without the planted R_F1 slip, and gave the THD
+   within 0.03 dB and the injector's transimpedance within 0.02 % of the
+   runs at 37 ps, in a third of the CPU time.
 
 Compression of the low range
    A tanh fitted to the fundamental of the low range's amplitude sweep gave
@@ -301,3 +304,15 @@ Compression of the low range
    the -30 dBc input at 3.4 mA against 0.8 mA on the transistors. V_sat is
    now set so that the model's THD reaches -30 dBc at the transistors'
    input in each range.
+
+Controller never reset in the system bench
+   After the abort flop was added, the system bench's test sequence never
+   started and TEST_MARK stayed low at tt. d_cosim hands the controller its
+   inputs only when one of them changes, and the system bench holds RST_N
+   low from the start and runs no clock until 115 us, so the first input
+   event was RST_N rising and the registers never saw a reset. An Icarus
+   run of the same stimulus showed the sequencer and the abort flop still
+   unknown at 126 us. The old sequencer had left that state by chance,
+   while the abort flop holds it. The system bench now gives one clock pulse
+   during reset, at 10 us, after which the sequence ran at tt with an error
+   of -0.10 %.

@@ -51,8 +51,9 @@ STEP_SETTLE = 4e-9
 STEP_WIDTH = 10e-9
 
 # With a 40 ps step limit, sweeps of the extracted front end at tt stopped on 'Timestep too small' at a
-# level edge or at the stop time. With 37 ps they ran through at tt, ss_cold and ff_hot.
-MAX_STEP = "37p"
+# level edge or at the stop time. With 37 ps and with 150 ps they ran through at all five corners, and
+# 150 ps moved the THD by under 0.03 dB and the injector steps by under 0.02 % at a third of the CPU time.
+MAX_STEP = "150p"
 
 INPUT_RESISTANCE = 50.0
 LOGIC_HIGH = 1.2
