@@ -99,7 +99,7 @@ Faults in the plan
      - The pull-down is five times the width that flips the latch with
        3 sigma mismatch. A VDDD detector holds the safe state while VDDD
        is absent. The largest gate voltage is reported, not limited.
-     - lvlshift_cross deck by hand at that crossing (results in the
+     - lvlshift_cross deck at that crossing, outside CI (results in the
        README), vce bench ``vgs_max_v``.
    * - R10
      - A dropped TEST_EN leaves the injector stepping on live data, and a
@@ -281,7 +281,7 @@ The cases and their fixes:
        agrees with the system bench's within 0.16 % at ss_hot and ff_cold.
        The two errors differ by up to 1.1 % because their references
        differ, as the README records.
-     - testmode and system benches at ss_hot and ff_cold, by hand.
+     - testmode and system benches at ss_hot and ff_cold, outside CI.
    * - L4
      - The start-up figure did not judge the state reached, so a loop that
        ended railed would pass.

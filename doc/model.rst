@@ -105,77 +105,106 @@ largest input over its own noise. The rows ``fit_z_high``, ``fit_z_low`` and
 Results
 -------
 
-``signoff sim signoff/horlux.toml model --corner C`` with the extracted core
-gave:
+In the CI run (``signoff run signoff/horlux.toml``, extracted core) the
+model bench gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 30 14 14 14 14 14
 
    * - Figure
      - tt
      - ss_cold
+     - ss_hot
+     - ff_cold
      - ff_hot
    * - fit_z_high_dbohm, fit_z_low_dbohm
      - 69.98, 49.85
      - 71.01, 50.54
+     - 70.67, 51.04
+     - 69.26, 48.69
      - 68.85, 49.08
    * - bw_high_mhz (transistors), fit_bw_high_mhz
      - 1255, 1266
      - 1076, 1095
+     - 1096, 1084
+     - 1412, 1467
      - 1494, 1529
    * - bw_low_mhz (transistors), fit_bw_low_mhz
      - 1621, 1688
      - 1413, 1460
+     - 1341, 1409
+     - 1928, 2000
      - 1919, 2033
    * - fit_f0_high_mhz, fit_q_high
      - 1168, 0.795
      - 1004, 0.795
+     - 919, 0.887
+     - 1489, 0.723
      - 1372, 0.833
    * - fit_f0_low_mhz, fit_q_low
      - 1895, 0.669
      - 1545, 0.695
+     - 1504, 0.688
+     - 2432, 0.641
      - 2316, 0.675
    * - fit_i_white_pa, fit_i_f2_pa_per_ghz
      - 8.34, 3.93
      - 7.89, 4.23
+     - 8.24, 7.38
+     - 8.39, 0
      - 8.80, 3.54
    * - fit_i_white_low_pa, fit_i_f2_low_pa_per_ghz
      - 26.2, 0
      - 23.4, 0
+     - 26.5, 8.89
+     - 25.0, 0
      - 28.7, 0
    * - in_rms_na (transistors), model_in_high_rms_na
      - 207.0, 207.7
      - 196.7, 197.3
+     - 211.2, 211.9
+     - 205.5, 206.1
      - 217.7, 218.3
    * - fit_vsat_high_mv, fit_vsat_low_mv
      - 625, 387
      - 675, 436
+     - 666, 466
+     - 563, 327
      - 564, 331
    * - i30_high_ua, i30_low_ua (peak)
      - 128, 805
      - 123, 839
+     - 126, 845
+     - 125, 779
      - 132, 752
    * - fit_inj_gain, fit_inj_gain_low
      - 1.003, 1.011
      - 1.007, 1.007
+     - 1.006, 1.007
+     - 1.004, 1.009
      - 1.004, 1.008
    * - bw_error_pct, bw_low_error_pct
      - 0.88, 4.12
      - 1.67, 3.19
+     - -1.24, 5.06
+     - 3.81, 3.70
      - 2.24, 5.89
    * - dr_db, dr_high_db, dr_low_db
      - 68.8, 52.8, 58.9
      - 69.6, 52.9, 60.3
+     - 69.0, 52.5, 59.2
+     - 68.5, 52.7, 59.1
      - 67.7, 52.6, 57.6
    * - CPU time of the run
-     - 95 s
-     - 98 s
-     - 90 s
+     - 41 s
+     - 43 s
+     - 50 s
+     - 42 s
+     - 41 s
 
-The rising term of the low range fits to zero at these corners, because its
-white part (R_F2) dominates to 600 MHz. The bench was not run at ss_hot and
-ff_cold here.
+The rising term fits to zero where the white part dominates to 600 MHz
+(R_F2 in the low range, and the high range at ff_cold).
 
 Long records
 ------------

@@ -70,11 +70,12 @@ def thd(table, out):
     save(figure, out / "thd.png")
 
 
-def eye(tt_runs, out, start=2e-9, skip=7e-9, period=1e-9):
+def eye(tt_runs, out, start=2e-9, skip=7e-9, stop=129e-9, period=1e-9):
+    """The link bench's record folded on two bits, between the same bounds as its eye figure."""
     time, (voltage, _) = read_wrdata(tt_runs / "link" / "tt" / "eye.txt", 2)
     figure, axis = plt.subplots()
     first = start + period * np.ceil((skip - start) / period)
-    for begin in np.arange(first, time[-1] - 2 * period, period):
+    for begin in np.arange(first, stop - 2 * period + period / 2, period):
         shown = (time >= begin) & (time <= begin + 2 * period)
         axis.plot((time[shown] - begin) * 1e9, voltage[shown] * 1e3, color="tab:blue", linewidth=0.5, alpha=0.5)
     axis.set_xlabel("time (ns)")

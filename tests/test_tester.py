@@ -16,7 +16,8 @@ START = 400e-9
 MARK_LEAD = 0.3e-9
 BENCH_LEVEL_TIME = 16e-9
 
-# out_rms_mv of the noise bench at tt, the differential output noise from 100 kHz to 20 GHz
+# Above out_rms_mv of the noise bench at tt (the differential output noise from 100 kHz to 20 GHz,
+# 1.20 mV on the extracted core), so the case is the harder one.
 OUTPUT_NOISE = 1.40e-3
 NOISE_CORNER = 2e9
 

@@ -17,7 +17,7 @@ Horlux is the dual-range transimpedance front end of an optical-link receiver on
 
 ## Results
 
-The table gives the typical figure and the worst one over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) for every row of the specification and every row of the project's own. Every figure comes from `signoff run signoff/horlux.toml` in one whole CI run (`bash .ci/run` on a clean clone, the run timed below), with the typical one read from the same run's tt runs. The core (`horlux_core`) is simulated from its drawn layout, extracted with capacitance only. The other blocks are schematic netlists with estimated wire loads. Nothing here comes from the model. Ranges at tt are the spread over light levels, ranges or mismatch samples, as the row states.
+The table gives the typical figure and the worst one over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) for every row of the specification and every row of the project's own. Every figure comes from `signoff run signoff/horlux.toml` in one whole CI run (`bash .ci/run` on a clean clone, the run timed below), with the typical one read from the same run's tt runs. The core (`horlux_core`) is simulated from its drawn layout, extracted with capacitance only. The other blocks are schematic netlists with estimated wire loads. The model rows come from the Verilog-A model fitted in the same run to the front end with the extracted core, and the controller's rows from its RTL and its routed layout. Ranges at tt are the spread over light levels, ranges or mismatch samples, as the row states. `doc/datasheet.rst` gives every row at every corner from the same run.
 
 | Row | Limit | tt | Worst, at | Bench |
 |---|---|---|---|---|
@@ -47,13 +47,21 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | startup_final (own) | +-15 mV at the end of start-up | -0.14 to 0.09 mV | -0.18 mV, ff_hot | startup |
 | dc_reset_gain (own) | <= -10 dB with RST_N low | -43.0 dB | -39.1 dB, ss_hot | loops |
 | testmode_bw_high (own) | +-15 %, 10 samples | 2.9 to 7.9 % | 13.3 %, ff_cold | testmode |
-| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.01 % | -0.49 %, ff_hot | system |
-| model_bw, dyn_range | | not built | | model |
-| ctrl_* | | not built | | ctrl, ctrl_flow |
+| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.10 % | -0.64 %, ff_hot | system |
+| model_bw (model) | +-10 % | 0.88 % | 3.81 %, ff_cold | model |
+| dyn_range (model, stretch) | >= 65 dB | 68.8 dB | 67.7 dB, ff_hot | model |
+| ctrl_bench (RTL) | 0 failures | 0 | | ctrl |
+| ctrl_reset (RTL) | 0 unknown outputs | 0 | | ctrl |
+| ctrl_setup (routed) | >= 0 ns at slow and fast | 5.28 ns | | ctrl_flow |
+| ctrl_hold (routed) | >= 0 ns at slow and fast | 0.130 ns | | ctrl_flow |
+| ctrl_route (routed) | 0 violations | 0 | | ctrl_flow |
+| fit_z_high (own, model) | 68 to 72 dBOhm | 69.98 dBOhm | 68.85 dBOhm, ff_hot (greatest 71.01, ss_cold) | model |
+| fit_z_low (own, model) | 48 to 52 dBOhm | 49.85 dBOhm | 48.69 dBOhm, ff_cold (greatest 51.04, ss_hot) | model |
+| fit_bw_high (own, model) | >= 600 MHz | 1266 MHz | 1084 MHz, ss_hot | model |
 
 The drawn core is signed off on its own by `signoff run signoff/horlux_core.toml` in the same CI run (SIGNOFF PASS). Its row bw_core (the core's -3 dB bandwidth from the photodiode to B2 - B2R, at least 1500 MHz, the plan's budget for the front stage) reads 1974 MHz at tt, 1582 MHz at ss_cold and 2611 MHz at ff_hot on the extracted layout.
 
-The rows that are not met or not built are listed with their reasons in `signoff/pending`, which CI prints.
+Every row is met in this run, and `signoff run signoff/horlux.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, holds one item of the project's own that no row judges: rail-to-rail sg13_hv gates see VDD, up to 3.6 V, where the SG13G2 Process Specification (sections 2.4 to 2.6) allows at most 3.3 V between gate and source (see Level shifter).
 
 ## Input transistor current
 
@@ -78,7 +86,9 @@ Every block is a hand-written ngspice subcircuit in `netlists/`, with the reason
 | horlux_afe | horlux_afe.spice | analog top, wire loads; `horlux_open_loops` keeps the loops open for the loops bench | |
 | controller | controller.spice | `rtl/horlux_ctrl.sv` in d_cosim with kit sg13g2_buf_2 outputs | |
 
-The level shifters' static current is that of their shared power-up detector: 0.46 uA at ss, -40 C, 3.6 V, 0.25 uA at tt and 0.13 uA at ff, 85 C, 3.0 V (`benches/lvlshift_cross.sp`, run by hand). No limit names it.
+The controller's RTL is `rtl/horlux_ctrl.sv`, and `model/horlux.va` is the front end's Verilog-A model (`doc/model.rst`).
+
+The level shifters' static current is that of their shared power-up detector: 0.46 uA at ss, -40 C, 3.6 V, 0.25 uA at tt and 0.13 uA at ff, 85 C, 3.0 V (`benches/lvlshift_cross.sp`, run outside CI). No limit names it.
 
 ## Drawn core
 
@@ -113,9 +123,9 @@ The level shifters' static current is that of their shared power-up detector: 0.
 
 ## Test mode
 
-When TEST_EN rises the controller latches RANGE_LO, powers the injector, waits 256 clocks, and then runs four rounds of off, level 1, off and level 2, 32 clocks each. The units are 10 uA in the high range and 50 uA in the low range, so a part in the wrong range returns a figure 6 dB off. TEST_EN falling clears the injector at once.
+When TEST_EN rises the controller latches RANGE_LO, powers the injector, waits 256 clocks, and then runs four rounds of off, level 1, off and level 2, 32 clocks each. The units are 10 uA in the high range and 50 uA in the low range, so a part in the wrong range returns a figure 6 dB off. Any low pulse of TEST_EN, however short, ends the sequence: an abort flop set asynchronously by TEST_EN clears the units and TEST_MARK at once, INJ_ON falls at the next clock edge, and RANGE_LO stays latched until INJ_ON has fallen. At the normal end INJ_ON also falls one clock after the units.
 
-The tester procedure (`horlux/tester.py`) takes the output step at each edge from straight lines fitted beside it and returns (dV2 - dV1)/(I2 - I1). For the bandwidth it aligns every edge's response on the output latency of its own direction, because rising and falling commands reach the output at different times, combines all edges weighted by level, and fits a two-pole step with a delay to the early response. Its pytest cases hold the bandwidth to within a few percent on records whose rising and falling edges arrive 0.5 ns apart in either order, and to 10 % with 1.4 mV rms of seeded output noise at the controller's 320 ns steps (the noise bench's `out_rms_mv` at tt, 100 kHz to 20 GHz).
+The tester procedure (`horlux/tester.py`) takes the output step at each edge from straight lines fitted beside it and returns (dV2 - dV1)/(I2 - I1). For the bandwidth it aligns every edge's response on the output latency of its own direction, because rising and falling commands reach the output at different times, combines all edges weighted by level, and fits a two-pole step with a delay to the early response. Its pytest cases hold the bandwidth to within a few percent on records whose rising and falling edges arrive 0.5 ns apart in either order, and to 10 % with 1.4 mV rms of seeded output noise at the controller's 320 ns steps, more than the noise bench's `out_rms_mv` at tt (1.20 mV from 100 kHz to 20 GHz in the CI run).
 
 The testmode bench steps every 16 ns and holds the test-mode transimpedance to the photodiode-driven 10 MHz figure (rows testmode_high and testmode_low) and the step-derived high-range bandwidth to the photodiode-driven one (row testmode_bw_high). Over its ten mismatch samples in the CI run:
 
@@ -129,20 +139,71 @@ The testmode bench steps every 16 ns and holds the test-mode transimpedance to t
 
 The step reads fast at ff because the steered current still overshoots by about 14 % (8 % at the output). The steering commands are timed together, which cut the charge dip ahead of each step from 6 mV to 1.1 mV at tt.
 
-The system bench runs the controller's own 320 ns sequence in the low range, and before it plays photodiode steps of the same levels on the same schedule, so the tester holds the test path against the photodiode in one run (row testmode_system). In the CI run the error is -0.01 % at tt (313.6 against 313.6 Ohm), 0.04 % at ss_cold and -0.49 % at ff_hot.
+The system bench runs the controller's own 320 ns sequence in the low range, and before it plays photodiode steps of the same levels on the same schedule, so the tester holds the test path against the photodiode in one run (row testmode_system). In the CI run the error is -0.10 % at tt (313.5 against 313.8 Ohm), -0.02 % at ss_cold and -0.64 % at ff_hot. The controller in this run powers the injector down one clock after the units (the abort flop's design), and the bench gives the controller one clock pulse during reset so that its co-simulated registers see RST_N low.
 
-Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim signoff/horlux.toml testmode --corner C --samples 0` and `signoff sim signoff/horlux.toml system --corner C`), on the circuit of the CI run except the testmode bench's step limit (20 ps then, 40 ps now, which moves err_low_pct by under 0.01 %):
+Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim signoff/horlux.toml testmode --corner C --samples 0` and `signoff sim signoff/horlux.toml system --corner C`), on the circuit of the CI run before the controller's abort flop, except the testmode bench's step limit (20 ps then, 40 ps now, which moves err_low_pct by under 0.01 %):
 
 | Corner | testmode err_low_pct | system err_system_pct | Test-mode transimpedance, 16 ns and 320 ns steps | Reference, 10 MHz ac and photodiode steps |
 |---|---|---|---|---|
 | ss_hot | 0.71 | -0.15 | 359.0 and 358.5 Ohm | 356.5 and 359.0 Ohm |
 | ff_cold | 0.94 | -0.18 | 274.5 and 275.0 Ohm | 272.0 and 275.4 Ohm |
 
-The two errors differ by 0.87 % and 1.11 %. The test-mode transimpedances of the two schedules agree within 0.16 %, so the 16 ns windows do not bias the sampled bench. The difference lies in the references: photodiode steps of 50 and 100 uA read 0.7 to 1.3 % above the small-signal 10 MHz magnitude, which stays within 0.5 % from 80 kHz to 100 MHz (ff_cold, an ac scan of the schematic with 150 uA of light, run by hand).
+The two errors differ by 0.87 % and 1.11 %. The test-mode transimpedances of the two schedules agree within 0.16 %, so the 16 ns windows do not bias the sampled bench. The difference lies in the references: photodiode steps of 50 and 100 uA read 0.7 to 1.3 % above the small-signal 10 MHz magnitude, which stays within 0.5 % from 80 kHz to 100 MHz (ff_cold, an ac scan of the schematic with 150 uA of light, run outside CI).
+
+## Model
+
+`model/horlux.va` is a continuous-time Verilog-A model of the front end, compiled by OpenVAF (`make model`): the transimpedance of each range, two poles, the white input noise current and the noise current that rises with frequency across the input capacitance, tanh compression, and the injector's gain. The command bench `model` fits it at every corner from runs of the front end with the extracted core (`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`), runs the fitted model in ngspice, and prints its high-range bandwidth error against the transistors (row model_bw), the dynamic range (stretch row dyn_range) and every fitted figure. Rows of the project's own hold the fitted transimpedances and the fitted high-range bandwidth to the specification's limits, so a circuit fault that moves the transimpedance fails a row of the model. `doc/model.rst` describes the parameters, the fit and the long records.
+
+In the CI run the model bench gave, on the extracted core:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| fit_z_high_dbohm, fit_z_low_dbohm | 69.98, 49.85 | 71.01, 50.54 | 70.67, 51.04 | 69.26, 48.69 | 68.85, 49.08 |
+| bw_high_mhz (transistors), model_bw_high_mhz | 1255, 1266 | 1076, 1094 | 1096, 1083 | 1412, 1465 | 1494, 1528 |
+| bw_error_pct (row model_bw, +-10 %) | 0.88 | 1.67 | -1.24 | 3.81 | 2.24 |
+| fit_f0_high_mhz, fit_q_high | 1168, 0.79 | 1004, 0.79 | 919, 0.89 | 1489, 0.72 | 1372, 0.83 |
+| fit_i_white_pa, fit_i_f2_pa_per_ghz (high range) | 8.34, 3.93 | 7.89, 4.23 | 8.24, 7.38 | 8.39, 0 | 8.80, 3.54 |
+| in_rms_na (transistors), model_in_high_rms_na | 207.0, 207.7 | 196.7, 197.3 | 211.2, 211.9 | 205.5, 206.1 | 217.7, 218.3 |
+| fit_vsat_high_mv, fit_vsat_low_mv | 625, 387 | 675, 436 | 666, 466 | 563, 327 | 564, 331 |
+| i30_high_ua, i30_low_ua (-30 dBc input, peak) | 128, 805 | 123, 839 | 126, 845 | 125, 779 | 132, 752 |
+| fit_inj_gain, fit_inj_gain_low | 1.003, 1.011 | 1.007, 1.007 | 1.006, 1.007 | 1.004, 1.009 | 1.004, 1.008 |
+| dr_db (stretch row dyn_range, >= 65 dB) | 68.8 | 69.6 | 69.0 | 68.5 | 67.7 |
+| dr_high_db, dr_low_db | 52.8, 58.9 | 52.9, 60.3 | 52.5, 59.2 | 52.7, 59.1 | 52.6, 57.6 |
+
+dr_db takes every input as rms: the low range's largest 50 MHz sine at -30 dBc over the high range's input noise from 100 kHz to 600 MHz. The noise fit keeps the band's power, so the DC loop's noise below 2 MHz raises the white term rather than being lost.
+
+`make model-thd` and `make model-prbs` run long records on the model fitted at tt (`make model-fit`). They were run once outside CI, on the fit of the committed model bench. The model's -30 dBc input is 128 uA peak in the high range and 805 uA peak in the low range, and at 1.0 mA p-p in the low range it gives -37.8 dBc against -38.3 dBc from the thd bench. The model's THD is not valid past its -30 dBc input, where the transistors distort more (-18.4 against -26.9 dBc at 995 uA peak in the low range). PRBS11 at 1 Gb/s gives a least sampled output of 31.5 mV in the high range (20 uA p-p) and 31.0 mV in the low range (200 uA p-p), against 31.3 and 30.8 mV from the link bench on the transistors at tt. The model's noise is silent in a transient, so its eye is noiseless.
+
+## Controller
+
+`rtl/horlux_ctrl.sv` is synthesisable SystemVerilog at VDDD. The command bench `ctrl` compiles it with Icarus, runs its Icarus testbench (`rtl/horlux_ctrl_tb.sv`, which also counts unknown outputs after reset), and then runs the controller in ngspice with d_cosim and the kit's sg13g2_buf_2 outputs around the front end's model in ten short scenarios: the range selection, the whole sequence in each range (the tester procedure's transimpedance against the model's), TEST_EN dropped in each phase and as a 1 ns glitch, RANGE_LO toggled during the sequence, the clock stopped, and a reset during level 2. It prints `failures` and `unknown_outputs`.
+
+The command bench `ctrl_flow` runs `rtl/flow/run.sh`, which takes the RTL through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) with CORNERS = slow fast, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate and a 0.1 ns hold margin, and reads the routed slacks and violations from the flow's own reports (`horlux/flow_report.py`). A missing report fails.
+
+In the CI run the routed controller has 120 standard cells, 21 of them flip-flops, on a die of 9652 um2 (98 by 98 um), and the flow took 63 s on one core:
+
+| Figure | Result | Row |
+|---|---|---|
+| setup_slack_ns, worst of slow and fast | 5.28 ns | ctrl_setup (>= 0) |
+| hold_slack_ns, worst of slow and fast | 0.130 ns | ctrl_hold (>= 0) |
+| violations (routing DRC, antenna, max slew, capacitance and fanout) | 0 | ctrl_route (<= 0) |
+| failures (ctrl bench) | 0 | ctrl_bench (<= 0) |
+| unknown_outputs (Icarus reset test) | 0 | ctrl_reset (<= 0) |
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, and each must turn a passing item into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| range_switch_inverted | the core's range input wired to the level shifter's inverted output | row z_high (ac bench) |
+| rf1_short | every R_F1 unit drawn and netlisted 7.45 um long instead of 9.45 um, in the core's schematic and layout script | row fit_z_high (model bench) |
+| abort_only_in_steps | the sequencer takes the abort only while a unit is on | row ctrl_bench (ctrl bench) |
+| ties_out_of_reach | the substrate ring and tie rows drawn 200 um away from the core | `make layout-rules` (`signoff/horlux_core.toml`) |
 
 ## Level shifter
 
-The level shifter was run with `benches/lvlshift_cross.sp` (30 fF on each output) at the supply crossings, outside CI, by `make crossings` for the two crossings and by hand at tt. It switches both ways and powers up in its safe state (Y low, YB high) with VDD first.
+The level shifter was run with `benches/lvlshift_cross.sp` (30 fF on each output) at the supply crossings, outside CI, by `make crossings` for the two crossings and at tt with the same deck. It switches both ways and powers up in its safe state (Y low, YB high) with VDD first.
 
 | Figure | ss, -40 C, 3.6 V, 1.08 V | tt, 27 C, 3.3 V, 1.2 V | ff, 85 C, 3.0 V, 1.32 V |
 |---|---|---|---|
@@ -179,26 +240,32 @@ The project needs the `signoff` tool, ngspice, Icarus Verilog, KLayout's Python 
 
 | Command | What it does |
 |---|---|
-| `make` | builds the core's GDS and the controller for co-simulation, and runs the link bench at tt |
+| `make` | builds the core's GDS, the controller for co-simulation and the model, and runs the ac, noise and link benches at tt, printing their headline rows |
 | `make check` | what CI runs: the controller testbench, pytest, `make layout-rules`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending` |
 | `make layout-rules` | measures LU.b and the wide-metal spacing on `build/layout/horlux_core.gds` |
 | `make crossings` | each block's shortest bench at the crossings, outside CI |
 | `make q1-current` | Q1's collector current at tt on the schematic |
 | `make picture` | remakes `doc/horlux_core.png` from the built GDS |
+| `make model-fit` | fits the model at tt (the model bench) into `build/model/tt` |
+| `make model-thd`, `make model-prbs` | THD against amplitude and a PRBS11 record on the model fitted at tt |
+| `make ctrl-flow` | the controller through the OpenROAD flow into `build/ctrl_flow` |
+| `make plots` | remakes the datasheet's plots in `doc/plots/` from fresh runs |
+| `make results` | writes the datasheet's result table `doc/results.rst` from the last `make signoff` |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout. The whole CI run on a clean clone took 1581 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF OPEN (the model's and the controller's rows) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1614 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF PASS (spec 1404 s, faults 130 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
 
 | Bench | Runs | CPU time | Bench | Runs | CPU time |
 |---|---|---|---|---|---|
-| testmode | 50 | 2549 s | thd | 10 | 535 s |
-| vce | 5 | 2167 s | link | 10 | 503 s |
-| offset | 200 | 1225 s | loops | 15 | 416 s |
-| system | 3 | 1141 s | ac | 15 | 77 s |
-| startup | 10 | 899 s | supply | 5 | 49 s |
-| | | | noise | 5 | 23 s |
+| testmode | 50 | 2315 s | link | 10 | 506 s |
+| vce | 5 | 2140 s | thd | 10 | 483 s |
+| offset | 200 | 1170 s | loops | 15 | 401 s |
+| system | 3 | 1098 s | model | 5 | 217 s |
+| startup | 10 | 884 s | ac | 15 | 77 s |
+| supply | 5 | 44 s | ctrl | 1 | 35 s |
+| noise | 5 | 22 s | ctrl_flow | 1 | 63 s (wall, one core) |
 
-A vce run (about 420 to 530 s) and a system run (about 340 to 390 s) are the longest single runs.
+A vce run (420 to 434 s) and a system run (358 to 378 s) are the longest single runs. Runs start in the order of the rows, so the project's row testmode_system comes first among its own rows. The planted faults rerun their rows at every corner, and rf1_short reruns the model bench five times.
 
 ## Documents
 
-`doc/design_review.rst` holds the faults found in the plan with their fixes and the test or run that covers each. `doc/failures.rst` holds the design failures met and their fixes. `signoff/pending` lists every row, cell and planted fault not met or not built yet.
+`doc/datasheet.rst` is the datasheet, with every row at every corner. `doc/model.rst` describes the Verilog-A model and its fit. `doc/design_review.rst` holds the faults found in the plan with their fixes and the test or run that covers each. `doc/failures.rst` holds the design failures met and their fixes. `signoff/pending` lists every row, cell and planted fault not met or not built yet.
