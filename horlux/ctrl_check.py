@@ -1,11 +1,10 @@
 import math
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
 from horlux import tester
-from horlux.records import RecordError
+from horlux.records import RecordError, read_table
 
 # record columns, by the names that wrdata writes with wr_vecnames
 COLUMNS = {
@@ -126,28 +125,13 @@ class Record:
 
 def read_record(path, vddd):
     """A wrdata record with one time column and the vectors of COLUMNS, named in its header."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise RecordError(f"{path}: empty")
-    header = lines[0]
+    header, table = read_table(path, least_lines=16)
     wanted = ["time"] + list(COLUMNS.values())
-    if sorted(header) != sorted(wanted):
-        raise RecordError(f"{path}: header {' '.join(header)} does not name the columns {' '.join(wanted)}")
-    rows = lines[1:]
-    if len(rows) < 16:
-        raise RecordError(f"{path}: only {len(rows)} data lines")
-    for number, fields in enumerate(rows, 2):
-        if len(fields) != len(header):
-            raise RecordError(f"{path}: line {number} has {len(fields)} columns, expected {len(header)} (truncated?)")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise RecordError(f"{path}: not numeric ({error})") from None
-    if not np.all(np.isfinite(table)):
-        raise RecordError(f"{path}: holds nan or inf")
+    if header is None or sorted(header) != sorted(wanted):
+        named = " ".join(header) if header else "nothing"
+        raise RecordError(f"{path}: header {named} does not name the columns {' '.join(wanted)}")
+    if table.shape[1] != len(header):
+        raise RecordError(f"{path}: {table.shape[1]} columns under a header of {len(header)} names")
     column = {name: table[:, index] for index, name in enumerate(header)}
     time = column["time"]
     if np.any(np.diff(time) <= 0):

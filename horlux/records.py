@@ -20,12 +20,11 @@ def signoff_dir(argument=None):
     return path
 
 
-def read_wrdata(path, vectors):
-    """Read a file written by ngspice's wrdata.
+def read_table(path, least_lines=4):
+    """The header (None if the file has none) and the numeric table of a wrdata file.
 
-    Accepted layouts: the default pairs (time v1 time v2 ...), or one time
-    column followed by the vectors (set wr_singlescale), each with or without
-    the header line of set wr_vecnames. Returns (time, [vector, ...]).
+    Refused if the file is missing or empty, holds fewer than least_lines data lines, a ragged or
+    non-numeric line, nan or inf.
     """
     path = Path(path)
     if not path.is_file():
@@ -33,9 +32,10 @@ def read_wrdata(path, vectors):
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise RecordError(f"{path}: empty")
+    header = None
     if not _is_number(lines[0][0]):
-        lines = lines[1:]
-    if len(lines) < 4:
+        header, lines = lines[0], lines[1:]
+    if len(lines) < least_lines:
         raise RecordError(f"{path}: only {len(lines)} data lines")
     width = len(lines[0])
     for number, fields in enumerate(lines, 1):
@@ -47,6 +47,18 @@ def read_wrdata(path, vectors):
         raise RecordError(f"{path}: not numeric ({error})") from None
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path}: holds nan or inf")
+    return header, table
+
+
+def read_wrdata(path, vectors):
+    """Read a file written by ngspice's wrdata.
+
+    Accepted layouts: the default pairs (time v1 time v2 ...), or one time
+    column followed by the vectors (set wr_singlescale), each with or without
+    the header line of set wr_vecnames. Returns (time, [vector, ...]).
+    """
+    _, table = read_table(path)
+    width = table.shape[1]
 
     paired = width % 2 == 0 and all(np.array_equal(table[:, 0], table[:, k]) for k in range(2, width, 2))
     if paired:
