@@ -157,6 +157,23 @@ VLO LO_S 0 {{lo*vddd}}
 """
 
 
+def small_signal_analyses(prefix=""):
+    """ac and .noise of each range, into PREFIXac_RANGE.txt (magnitude, phase) and PREFIXnoise_RANGE.txt."""
+    blocks = []
+    for range_name in RANGES:
+        if range_name == "low":
+            blocks.append("alterparam lo=1\nreset")
+        blocks.append(f"""* {range_name} range
+ac dec 40 1meg 10g
+let zmag = mag(v(outp,outn))
+let zphase = cph(v(outp,outn))
+wrdata {prefix}ac_{range_name}.txt zmag zphase
+noise v(outp,outn) ipd dec 40 {BAND[0]:g} {BAND[1]:g}
+setplot previous
+wrdata {prefix}noise_{range_name}.txt inoise_spectrum""")
+    return "\n".join(blocks)
+
+
 def small_signal_deck(header, netlist, cells):
     control = """IPD 0 PDK dc 0 ac 1
 VINJ INJ_S 0 0
@@ -174,25 +191,7 @@ let out_cm = (v(outp) + v(outn)) / 2
 let in_dc = v(in)
 print out_cm in_dc
 
-* high range
-ac dec 40 1meg 10g
-let zmag = mag(v(outp,outn))
-let zphase = cph(v(outp,outn))
-wrdata ac_high.txt zmag zphase
-noise v(outp,outn) ipd dec 40 100k 600meg
-setplot previous
-wrdata noise_high.txt inoise_spectrum
-
-* low range
-alterparam lo=1
-reset
-ac dec 40 1meg 10g
-let zmag = mag(v(outp,outn))
-let zphase = cph(v(outp,outn))
-wrdata ac_low.txt zmag zphase
-noise v(outp,outn) ipd dec 40 100k 600meg
-setplot previous
-wrdata noise_low.txt inoise_spectrum
+""" + small_signal_analyses() + """
 .endc"""
     return transistor_deck("Horlux model fit, operating point, transimpedance and input noise",
                            header, netlist, cells, control, "lo=0")
@@ -283,22 +282,7 @@ set wr_vecnames
 
 
 def model_small_signal_deck(card_path):
-    analyses = f"""ac dec 40 1meg 10g
-let zmag = mag(v(outp,outn))
-let zphase = cph(v(outp,outn))
-wrdata model_ac_high.txt zmag zphase
-noise v(outp,outn) ipd dec 40 {BAND[0]:g} {BAND[1]:g}
-setplot previous
-wrdata model_noise_high.txt inoise_spectrum
-alterparam lo=1
-reset
-ac dec 40 1meg 10g
-let zmag = mag(v(outp,outn))
-let zphase = cph(v(outp,outn))
-wrdata model_ac_low.txt zmag zphase
-noise v(outp,outn) ipd dec 40 {BAND[0]:g} {BAND[1]:g}
-setplot previous
-wrdata model_noise_low.txt inoise_spectrum"""
+    analyses = small_signal_analyses("model_")
     return model_deck("Horlux model, transimpedance and input noise", card_path, analyses, "IPD 0 PDK dc 0 ac 1")
 
 
