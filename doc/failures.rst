@@ -316,3 +316,13 @@ Controller never reset in the system bench
    while the abort flop holds it. The system bench now gives one clock pulse
    during reset, at 10 us, after which the sequence ran at tt with an error
    of -0.10 %.
+
+Whole run over its budget
+   The first whole CI run with the model and the controller's benches took
+   1846 s. Its run folders showed two causes. The system runs at ss_cold
+   and ff_hot, about 360 s each, started 1119 s into the spec check, after
+   every locked row's runs, and ran alone at its end. The planted R_F1 slip
+   reran the model bench, 90 s a run, in three rounds of two corners. The
+   project's rows now start with testmode_system, the model bench's
+   transients run with a 150 ps step limit (about 43 s a run), and the two
+   configurations run side by side. The next whole run took 1614 s.
