@@ -252,7 +252,7 @@ The project needs the `signoff` tool, ngspice, Icarus Verilog, KLayout's Python 
 | `make plots` | remakes the datasheet's plots in `doc/plots/` from fresh runs |
 | `make results` | writes the datasheet's result table `doc/results.rst` from the last `make signoff` |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1614 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF PASS (spec 1404 s, faults 130 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1614 s on 8 cores (two later runs on a clean clone, of commits that changed no circuit or bench figure, took 1625 s and 1757 s and gave the same figures; in the slower one every bench's CPU time was 5 to 13 % higher): `signoff run signoff/horlux.toml` ends SIGNOFF PASS (spec 1404 s, faults 130 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
 
 | Bench | Runs | CPU time | Bench | Runs | CPU time |
 |---|---|---|---|---|---|
