@@ -43,7 +43,8 @@ RTEST TEST_S TEST_EN 1k
 set num_threads=1
 set wr_singlescale
 save outp outn pattern test_mark refmark lo_d inj_on_d
-* With a 10 ns step limit the ss_cold run stopped on a time step too small in the first burst.
+* The ss_cold run stops on a time step too small in the first burst with a 10 ns step limit, and also
+* with the clock started at 119.5 us, so run any change to this schedule or step limit at ss_cold first.
 tran 1n 134.2u 0 5n
 wrdata eye.txt v(outp,outn) v(pattern)
 wrdata reference.txt v(outp,outn) v(refmark)

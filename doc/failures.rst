@@ -248,6 +248,21 @@ Time step of the system run at ss_cold
    too small in the first data burst, at a follower transistor of the
    extracted core. A 5 ns limit runs through.
 
+   The 5 ns limit does not cure it. To shorten the run, the clock was
+   started at 119.5 us instead of 115 us, once with the 5 ns limit and once
+   with 20 ns, and both runs at ss_cold stopped the same way at 120.080 and
+   120.075 us, with ngspice naming Q2 of the main stage. The deck with the
+   5 ns limit, run again with Q2's nodes saved and a stop at 119.9 us, ran
+   through in 383 s against 416 s for the CI run, and its waveforms place
+   those times on a rising light edge where Q2 leaves hard saturation. The
+   high-range burst of 300 uA p-p overdrives the stage, and at each zero
+   run B2 reaches 2.32 V and Q2's collector-emitter voltage falls to 0.09 V
+   with its base-collector junction forward biased by 0.82 V. Whether the
+   run passes thus depends on its time-step history. The deck keeps the
+   clock start at 115 us and the 5 ns limit, with which tt, ss_cold and
+   ff_hot run through, and a change to its schedule or step limit is run at
+   ss_cold before it is committed.
+
 Length of the testmode bench
    The testmode bench took 72 to 101 s a run with 20 ps steps, which put a
    whole sign-off past 30 minutes. With 40 ps steps a run takes about 45 s,
