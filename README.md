@@ -19,45 +19,45 @@ Horlux is the dual-range transimpedance front end of an optical-link receiver on
 
 The table gives the typical figure and the worst one over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot) for every row of the specification and every row of the project's own. Every figure comes from `signoff run signoff/horlux.toml` in one whole CI run (`bash .ci/run` on a clean clone, the run timed below), with the typical one read from the same run's tt runs. The core (`horlux_core`) is simulated from its drawn layout, extracted with capacitance only. The other blocks are schematic netlists with estimated wire loads. The model rows come from the Verilog-A model fitted in the same run to the front end with the extracted core, and the controller's rows from its RTL and its routed layout. Ranges at tt are the spread over light levels, ranges or mismatch samples, as the row states. `doc/datasheet.rst` gives every row at every corner from the same run.
 
-| Row | Limit | tt | Worst, at | Bench |
-|---|---|---|---|---|
-| bw_high | >= 600 MHz (900 stretch) | 1252 MHz | 1075 MHz, ss_cold | ac |
-| z_high (10 MHz, and 300 kHz to 100 MHz) | 68 to 72 dBOhm | 69.97 to 70.15 dBOhm | 71.17 dBOhm, ss_cold (least 68.84, ff_hot) | ac |
-| z_low (10 MHz, and 300 kHz to 100 MHz) | 48 to 52 dBOhm | 49.83 to 49.88 dBOhm | 48.68 dBOhm, ff_cold (greatest 51.07, ss_hot) | ac |
-| lowcut | <= 30 kHz | 9.2 kHz, 12.5 kHz at 500 uA | 18.0 kHz, ff_cold at 500 uA | ac |
-| noise_in | <= 350 nA | 207 nA | 217 nA, ff_hot | noise |
-| thd_low | <= -30 dBc | -38.3 dBc | -36.0 dBc, ff_hot | thd |
-| offset | +-15 mV, 20 samples | -3.1 to 5.4 mV | 5.5 mV, ss_hot at 500 uA (least -3.4) | offset |
-| testmode_high | +-5 %, 10 samples | -0.8 to 2.8 % | 3.3 %, ff_cold | testmode |
-| testmode_low | +-5 %, 10 samples | 0.0 to 3.4 % | 3.7 %, ff_cold | testmode |
-| supply | <= 9 mA at 3.3 V, 27 C | 3.73 mA | 3.86 mA, ff process (ff_cold at 3.3 V, 27 C) | supply |
-| vce_max | <= 1.5 V | 1.36 V | 1.43 V, ff_hot | vce |
-| pm_high | >= 45 deg | 57.0 deg | 53.7 deg, ff_hot | loops |
-| pm_low | >= 45 deg | 67.1 deg | 58.5 deg, ff_hot | loops |
-| pm_rep_high | >= 45 deg | 59.9 deg | 54.1 deg, ff_hot | loops |
-| pm_rep_low | >= 45 deg | 64.6 deg | 52.3 deg, ff_hot | loops |
-| pm_dc | >= 45 deg | 88.9 deg, 90.2 at 500 uA | 88.6 deg, ff_cold | loops |
-| startup | <= 500 us | 43 us, 125 us at 500 uA | 159 us, ss_hot at 500 uA | startup |
-| function | >= 20 mV | 31.3 mV | 27.4 mV, ff_hot | link |
-| function_tt | >= 20 mV, tt only | 45.8 mV (low range), 355 mV (high range) | | system |
-| bw_low (own) | >= 600 MHz | 1619 MHz | 1338 MHz, ss_hot | ac |
-| flat_high (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.19 dB | 0.22 dB, ff_cold | ac |
-| flat_low (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.05 dB | 0.06 dB, ss_hot | ac |
-| function_low (own) | >= 20 mV, 200 uA p-p on 300 uA, low range | 30.8 mV | 27.0 mV, ff_cold | link |
-| startup_final (own) | +-15 mV at the end of start-up | -0.14 to 0.09 mV | -0.18 mV, ff_hot | startup |
-| dc_reset_gain (own) | <= -10 dB with RST_N low | -43.0 dB | -39.1 dB, ss_hot | loops |
-| testmode_bw_high (own) | +-15 %, 10 samples | 2.9 to 7.9 % | 13.3 %, ff_cold | testmode |
-| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.10 % | -0.64 %, ff_hot | system |
-| model_bw (model) | +-10 % | 0.88 % | 3.81 %, ff_cold | model |
-| dyn_range (model, stretch) | >= 65 dB | 68.8 dB | 67.7 dB, ff_hot | model |
-| ctrl_bench (RTL) | 0 failures | 0 | | ctrl |
-| ctrl_reset (RTL) | 0 unknown outputs | 0 | | ctrl |
-| ctrl_setup (routed) | >= 0 ns at slow and fast | 5.28 ns | | ctrl_flow |
-| ctrl_hold (routed) | >= 0 ns at slow and fast | 0.130 ns | | ctrl_flow |
-| ctrl_route (routed) | 0 violations | 0 | | ctrl_flow |
-| fit_z_high (own, model) | 68 to 72 dBOhm | 69.98 dBOhm | 68.85 dBOhm, ff_hot (greatest 71.01, ss_cold) | model |
-| fit_z_low (own, model) | 48 to 52 dBOhm | 49.85 dBOhm | 48.69 dBOhm, ff_cold (greatest 51.04, ss_hot) | model |
-| fit_bw_high (own, model) | >= 600 MHz | 1266 MHz | 1084 MHz, ss_hot | model |
+| Row | Limit | tt | Worst, at | Bench | Source |
+|---|---|---|---|---|---|
+| bw_high | >= 600 MHz (900 stretch) | 1252 MHz | 1075 MHz, ss_cold | ac | extracted core |
+| z_high (10 MHz, and 300 kHz to 100 MHz) | 68 to 72 dBOhm | 69.97 to 70.15 dBOhm | 71.17 dBOhm, ss_cold (least 68.84, ff_hot) | ac | extracted core |
+| z_low (10 MHz, and 300 kHz to 100 MHz) | 48 to 52 dBOhm | 49.83 to 49.88 dBOhm | 48.68 dBOhm, ff_cold (greatest 51.07, ss_hot) | ac | extracted core |
+| lowcut | <= 30 kHz | 9.2 kHz, 12.5 kHz at 500 uA | 18.0 kHz, ff_cold at 500 uA | ac | extracted core |
+| noise_in | <= 350 nA | 207 nA | 217 nA, ff_hot | noise | extracted core |
+| thd_low | <= -30 dBc | -38.3 dBc | -36.0 dBc, ff_hot | thd | extracted core |
+| offset | +-15 mV, 20 samples | -3.1 to 5.4 mV | 5.5 mV, ss_hot at 500 uA (least -3.4) | offset | extracted core |
+| testmode_high | +-5 %, 10 samples | -0.8 to 2.8 % | 3.3 %, ff_cold | testmode | extracted core |
+| testmode_low | +-5 %, 10 samples | 0.0 to 3.4 % | 3.7 %, ff_cold | testmode | extracted core |
+| supply | <= 9 mA at 3.3 V, 27 C | 3.73 mA | 3.86 mA, ff process (ff_cold at 3.3 V, 27 C) | supply | extracted core |
+| vce_max | <= 1.5 V | 1.36 V | 1.43 V, ff_hot | vce | extracted core |
+| pm_high | >= 45 deg | 57.0 deg | 53.7 deg, ff_hot | loops | extracted core |
+| pm_low | >= 45 deg | 67.1 deg | 58.5 deg, ff_hot | loops | extracted core |
+| pm_rep_high | >= 45 deg | 59.9 deg | 54.1 deg, ff_hot | loops | extracted core |
+| pm_rep_low | >= 45 deg | 64.6 deg | 52.3 deg, ff_hot | loops | extracted core |
+| pm_dc | >= 45 deg | 88.9 deg, 90.2 at 500 uA | 88.6 deg, ff_cold | loops | extracted core |
+| startup | <= 500 us | 43 us, 125 us at 500 uA | 159 us, ss_hot at 500 uA | startup | extracted core |
+| function | >= 20 mV | 31.3 mV | 27.4 mV, ff_hot | link | extracted core |
+| function_tt | >= 20 mV, tt only | 45.8 mV (low range), 355 mV (high range) | | system | extracted core |
+| bw_low (own) | >= 600 MHz | 1619 MHz | 1338 MHz, ss_hot | ac | extracted core |
+| flat_high (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.19 dB | 0.22 dB, ff_cold | ac | extracted core |
+| flat_low (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.05 dB | 0.06 dB, ss_hot | ac | extracted core |
+| function_low (own) | >= 20 mV, 200 uA p-p on 300 uA, low range | 30.8 mV | 27.0 mV, ff_cold | link | extracted core |
+| startup_final (own) | +-15 mV at the end of start-up | -0.14 to 0.09 mV | -0.18 mV, ff_hot | startup | extracted core |
+| dc_reset_gain (own) | <= -10 dB with RST_N low | -43.0 dB | -39.1 dB, ss_hot | loops | extracted core |
+| testmode_bw_high (own) | +-15 %, 10 samples | 2.9 to 7.9 % | 13.3 %, ff_cold | testmode | extracted core |
+| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.10 % | -0.64 %, ff_hot | system | extracted core |
+| model_bw (model) | +-10 % | 0.88 % | 3.81 %, ff_cold | model | model |
+| dyn_range (model, stretch) | >= 65 dB | 68.8 dB | 67.7 dB, ff_hot | model | model |
+| ctrl_bench (RTL) | 0 failures | 0 | | ctrl | RTL |
+| ctrl_reset (RTL) | 0 unknown outputs | 0 | | ctrl | RTL |
+| ctrl_setup (routed) | >= 0 ns at slow and fast | 5.28 ns | | ctrl_flow | routed |
+| ctrl_hold (routed) | >= 0 ns at slow and fast | 0.130 ns | | ctrl_flow | routed |
+| ctrl_route (routed) | 0 violations | 0 | | ctrl_flow | routed |
+| fit_z_high (own, model) | 68 to 72 dBOhm | 69.98 dBOhm | 68.85 dBOhm, ff_hot (greatest 71.01, ss_cold) | model | model |
+| fit_z_low (own, model) | 48 to 52 dBOhm | 49.85 dBOhm | 48.69 dBOhm, ff_cold (greatest 51.04, ss_hot) | model | model |
+| fit_bw_high (own, model) | >= 600 MHz | 1266 MHz | 1084 MHz, ss_hot | model | model |
 
 The drawn core is signed off on its own by `signoff run signoff/horlux_core.toml` in the same CI run (SIGNOFF PASS). Its row bw_core (the core's -3 dB bandwidth from the photodiode to B2 - B2R, at least 1500 MHz, the plan's budget for the front stage) reads 1974 MHz at tt, 1582 MHz at ss_cold and 2611 MHz at ff_hot on the extracted layout.
 
