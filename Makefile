@@ -111,7 +111,7 @@ benches/prbs7.spice: horlux/prbs.py
 	python3 -m horlux.prbs > $@
 
 benches/prbs7_system.spice: horlux/prbs.py
-	python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 5e-6 > $@
+	python3 -m horlux.prbs --start 120e-6 120.4e-6 --ramp 5e-6 --levels ilow1 ihigh1 ilow2 ihigh2 > $@
 
 clean:
 	rm -rf build

@@ -4,7 +4,10 @@ Horlux power-up, data in both ranges, a range change, photodiode steps and the t
 .include prbs7_system.spice
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 XCTRL VDDD 0 CLK RST_N RANGE_LO TEST_EN LO_D INJ_ON_D UNIT1_D UNIT2_D TEST_MARK controller
-.param vddd=1.2 iavg=150u ipp=300u ilow={iavg-ipp/2} ihigh={iavg+ipp/2} ilevel1=50u ilevel2=100u
+* Each burst stays within its range: 20 uA p-p in the high range, 300 uA p-p in the low range, both on
+* 150 uA, so that the loop needs no new settling between them.
+.param vddd=1.2 iavg=150u ipp_high=20u ipp_low=300u ilevel1=50u ilevel2=100u
+.param ilow1={iavg-ipp_high/2} ihigh1={iavg+ipp_high/2} ilow2={iavg-ipp_low/2} ihigh2={iavg+ipp_low/2}
 
 * photodiode, next stage and bias reference
 CPD PDK 0 300f
@@ -14,12 +17,12 @@ CLN OUTN 0 150f
 IBIAS VDD IBIAS 20u
 CMARK TEST_MARK 0 50f
 
-* VDD first, with the light, then VDDD; reset released at 20 us; the clock starts at 115 us, after the loop has settled
+* VDD first, with the light, then VDDD; reset released at 20 us; the clock starts at 119.5 us, after the loop has settled
 VDD VDD 0 pwl(0 0 5u {vdd})
 VDDD VDDD 0 pwl(0 0 5u 0 6u {vddd})
 VRST RST_S 0 pwl(0 0 20u 0 20.0001u {vddd})
 RRST RST_S RST_N 1k
-VCLK CLK_T 0 pulse(0 {vddd} 115u 100p 100p 4.9n 10n)
+VCLK CLK_T 0 pulse(0 {vddd} 119.5u 100p 100p 4.9n 10n)
 RCLK CLK_S CLK 50
 * One clock pulse at 10 us, during reset: d_cosim hands the controller its inputs only when one of
 * them changes, so without an input event while RST_N is low its registers never see the reset.
@@ -43,9 +46,9 @@ RTEST TEST_S TEST_EN 1k
 set num_threads=1
 set wr_singlescale
 save outp outn pattern test_mark refmark lo_d inj_on_d
-* The ss_cold run stops on a time step too small in the first burst with a 10 ns step limit, and also
-* with the clock started at 119.5 us, so run any change to this schedule or step limit at ss_cold first.
-tran 1n 134.2u 0 5n
+* wrdata writes 9 digits unless told, 1 ps at 120 us, and steps shorter than that would repeat a time.
+set numdgt=15
+tran 1n 134.2u 0 20n
 wrdata eye.txt v(outp,outn) v(pattern)
 wrdata reference.txt v(outp,outn) v(refmark)
 wrdata sequence.txt v(outp,outn) v(test_mark)

@@ -248,20 +248,29 @@ Time step of the system run at ss_cold
    too small in the first data burst, at a follower transistor of the
    extracted core. A 5 ns limit runs through.
 
-   The 5 ns limit does not cure it. To shorten the run, the clock was
+   The 5 ns limit did not cure it. To shorten the run, the clock was
    started at 119.5 us instead of 115 us, once with the 5 ns limit and once
    with 20 ns, and both runs at ss_cold stopped the same way at 120.080 and
    120.075 us, with ngspice naming Q2 of the main stage. The deck with the
    5 ns limit, run again with Q2's nodes saved and a stop at 119.9 us, ran
-   through in 383 s against 416 s for the CI run, and its waveforms place
-   those times on a rising light edge where Q2 leaves hard saturation. The
-   high-range burst of 300 uA p-p overdrives the stage, and at each zero
-   run B2 reaches 2.32 V and Q2's collector-emitter voltage falls to 0.09 V
-   with its base-collector junction forward biased by 0.82 V. Whether the
-   run passes thus depends on its time-step history. The deck keeps the
-   clock start at 115 us and the 5 ns limit, with which tt, ss_cold and
-   ff_hot run through, and a change to its schedule or step limit is run at
-   ss_cold before it is committed.
+   through, and its waveforms place those times on a rising light edge
+   where Q2 leaves hard saturation. The high-range burst was 300 uA p-p,
+   like the low-range one, which overdrove the stage: at each zero run B2
+   reached 2.32 V and Q2's collector-emitter voltage fell to 0.09 V with
+   its base-collector junction forward biased by 0.82 V. The high-range
+   burst is now 20 uA p-p, the level of the function row, on the same 150
+   uA, and the low-range burst keeps 300 uA p-p. With it the bench at
+   ss_cold (signoff sim) ran through with the clock from 119.5 us and a 20
+   ns step limit in 238 s of CPU time against 416 s before. It gave the
+   same low-range eye (49.33 mV), 35.18 mV in the high range, and a
+   test-mode error of -0.03 % against -0.02 %.
+
+Repeated times in the system records
+   The first system run with a 20 ns step limit gave records that the eye
+   and tester scripts refused, because a time repeated. wrdata writes nine
+   significant digits unless told otherwise, which is 1 ps at 120 us, and
+   45 steps shorter than that near breakpoints printed as the time before
+   them. The bench sets numdgt to 15.
 
 Length of the testmode bench
    The testmode bench took 72 to 101 s a run with 20 ps steps, which put a
