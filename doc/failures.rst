@@ -350,3 +350,12 @@ Whole run over its budget
    project's rows now start with testmode_system, the model bench's
    transients run with a 150 ps step limit (about 43 s a run), and the two
    configurations run side by side. The next whole run took 1614 s.
+
+   A later whole run of unchanged benches took 1854 s and again ended on
+   the two system runs, 401 and 420 s. Most of its benches took 7 to 25 %
+   more CPU time than the same simulations in the next run, so the
+   machine's speed varies as well. The system bench now keeps its
+   high-range burst within range, which let its clock start at 119.5 us and
+   its step limit rise to 20 ns (see Time step of the system run at
+   ss_cold), and the next whole run took 1539 s with system runs of 241 to
+   249 s.

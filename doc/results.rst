@@ -22,7 +22,7 @@ pm_rep_low                >= 45     deg   64.59   70.43    67.73   61.15   52.32
 pm_dc                     >= 45     deg   88.85   88.97    89      88.57   88.79   extracted core
 startup                   <= 500    us    125.3   131.8    159.2   96.23   119.9   extracted core
 function                  >= 20     mV    31.25   35.29    33.89   28.77   27.37   extracted core
-function_tt               >= 20     mV    45.76                                    extracted core
+function_tt               >= 20     mV    31.08                                    extracted core
 model_bw                  -10 to 10 %     0.882   1.674    -1.244  3.811   2.237   model
 dyn_range (stretch)       >= 65     dB    68.76   69.56    69.01   68.53   67.74   model
 ctrl_bench                <= 0            0                                        RTL
@@ -30,7 +30,7 @@ ctrl_reset                <= 0            0                                     
 ctrl_setup                >= 0      ns    5.28                                     routed
 ctrl_hold                 >= 0      ns    0.1302                                   routed
 ctrl_route                <= 0            0                                        routed
-testmode_system           -5 to 5   %     -0.1045 -0.02266                 -0.6365 extracted core
+testmode_system           -5 to 5   %     -0.129  -0.03135                 -0.6512 extracted core
 function_low              >= 20     mV    30.84   33.51    35.38   27.01   28.17   extracted core
 bw_low                    >= 600    MHz   1619    1411     1338    1925    1915    extracted core
 flat_high                 <= 0.3    dB    0.1911  0.2044   0.1822  0.218   0.1974  extracted core

@@ -39,7 +39,7 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | pm_dc | >= 45 deg | 88.9 deg, 90.2 at 500 uA | 88.6 deg, ff_cold | loops | extracted core |
 | startup | <= 500 us | 43 us, 125 us at 500 uA | 159 us, ss_hot at 500 uA | startup | extracted core |
 | function | >= 20 mV | 31.3 mV | 27.4 mV, ff_hot | link | extracted core |
-| function_tt | >= 20 mV, tt only | 45.8 mV (low range), 355 mV (high range) | | system | extracted core |
+| function_tt | >= 20 mV, tt only | 31.1 mV (high range, 20 uA p-p), 45.7 mV (low range, 300 uA p-p) | | system | extracted core |
 | bw_low (own) | >= 600 MHz | 1619 MHz | 1338 MHz, ss_hot | ac | extracted core |
 | flat_high (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.19 dB | 0.22 dB, ff_cold | ac | extracted core |
 | flat_low (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.05 dB | 0.06 dB, ss_hot | ac | extracted core |
@@ -47,7 +47,7 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | startup_final (own) | +-15 mV at the end of start-up | -0.14 to 0.09 mV | -0.18 mV, ff_hot | startup | extracted core |
 | dc_reset_gain (own) | <= -10 dB with RST_N low | -43.0 dB | -39.1 dB, ss_hot | loops | extracted core |
 | testmode_bw_high (own) | +-15 %, 10 samples | 2.9 to 7.9 % | 13.3 %, ff_cold | testmode | extracted core |
-| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.10 % | -0.64 %, ff_hot | system | extracted core |
+| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.13 % | -0.65 %, ff_hot | system | extracted core |
 | model_bw (model) | +-10 % | 0.88 % | 3.81 %, ff_cold | model | model |
 | dyn_range (model, stretch) | >= 65 dB | 68.8 dB | 67.7 dB, ff_hot | model | model |
 | ctrl_bench (RTL) | 0 failures | 0 | | ctrl | RTL |
@@ -139,9 +139,9 @@ The testmode bench steps every 16 ns and holds the test-mode transimpedance to t
 
 The step reads fast at ff because the steered current still overshoots by about 14 % (8 % at the output). The steering commands are timed together, which cut the charge dip ahead of each step from 6 mV to 1.1 mV at tt.
 
-The system bench runs the controller's own 320 ns sequence in the low range, and before it plays photodiode steps of the same levels on the same schedule, so the tester holds the test path against the photodiode in one run (row testmode_system). In the CI run the error is -0.10 % at tt (313.5 against 313.8 Ohm), -0.02 % at ss_cold and -0.64 % at ff_hot. The controller in this run powers the injector down one clock after the units (the abort flop's design), and the bench gives the controller one clock pulse during reset so that its co-simulated registers see RST_N low.
+The system bench powers the front end up with 150 uA of light, plays a PRBS7 burst in each range (20 uA p-p in the high range, 300 uA p-p in the low range), runs the controller's own 320 ns sequence in the low range, and before it plays photodiode steps of the same levels on the same schedule, so the tester holds the test path against the photodiode in one run (row testmode_system). In the CI run the error is -0.13 % at tt (313.5 against 313.9 Ohm), -0.03 % at ss_cold and -0.65 % at ff_hot. The controller in this run powers the injector down one clock after the units (the abort flop's design), and the bench gives the controller one clock pulse during reset so that its co-simulated registers see RST_N low.
 
-Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim signoff/horlux.toml testmode --corner C --samples 0` and `signoff sim signoff/horlux.toml system --corner C`), on the circuit of the CI run before the controller's abort flop, except the testmode bench's step limit (20 ps then, 40 ps now, which moves err_low_pct by under 0.01 %):
+Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim signoff/horlux.toml testmode --corner C --samples 0` and `signoff sim signoff/horlux.toml system --corner C`), on the circuit of the CI run before the controller's abort flop, except the testmode bench's step limit (20 ps then, 40 ps now, which moves err_low_pct by under 0.01 %), and with the system bench's earlier schedule (clock from 115 us, 5 ns step limit, 300 uA p-p in both bursts):
 
 | Corner | testmode err_low_pct | system err_system_pct | Test-mode transimpedance, 16 ns and 320 ns steps | Reference, 10 MHz ac and photodiode steps |
 |---|---|---|---|---|
@@ -180,7 +180,7 @@ dr_db takes every input as rms: the low range's largest 50 MHz sine at -30 dBc o
 
 The command bench `ctrl_flow` runs `rtl/flow/run.sh`, which takes the RTL through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) with CORNERS = slow fast, the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, a 5 % derate and a 0.1 ns hold margin, and reads the routed slacks and violations from the flow's own reports (`horlux/flow_report.py`). A missing report fails.
 
-In the CI run the routed controller has 120 standard cells, 21 of them flip-flops, on a die of 9652 um2 (98 by 98 um), and the flow took 63 s on one core:
+In the CI run the routed controller has 120 standard cells, 21 of them flip-flops, on a die of 9652 um2 (98 by 98 um), and the flow took 69 s on one core:
 
 | Figure | Result | Row |
 |---|---|---|
@@ -252,19 +252,19 @@ The project needs the `signoff` tool, ngspice, Icarus Verilog, KLayout's Python 
 | `make plots` | remakes the datasheet's plots in `doc/plots/` from fresh runs |
 | `make results` | writes the datasheet's result table `doc/results.rst` from the last `make signoff` |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1614 s on 8 cores (two later runs on a clean clone, of commits that changed no circuit or bench figure, took 1625 s and 1757 s and gave the same figures; in the slower one every bench's CPU time was 5 to 13 % higher): `signoff run signoff/horlux.toml` ends SIGNOFF PASS (spec 1404 s, faults 130 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1539 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF PASS (spec 1328 s, faults 140 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
 
 | Bench | Runs | CPU time | Bench | Runs | CPU time |
 |---|---|---|---|---|---|
-| testmode | 50 | 2315 s | link | 10 | 506 s |
-| vce | 5 | 2140 s | thd | 10 | 483 s |
-| offset | 200 | 1170 s | loops | 15 | 401 s |
-| system | 3 | 1098 s | model | 5 | 217 s |
-| startup | 10 | 884 s | ac | 15 | 77 s |
-| supply | 5 | 44 s | ctrl | 1 | 35 s |
-| noise | 5 | 22 s | ctrl_flow | 1 | 63 s (wall, one core) |
+| testmode | 50 | 2441 s | link | 10 | 552 s |
+| vce | 5 | 2192 s | thd | 10 | 499 s |
+| offset | 200 | 1200 s | loops | 15 | 407 s |
+| startup | 10 | 949 s | model | 5 | 234 s |
+| system | 3 | 736 s | ac | 15 | 77 s |
+| supply | 5 | 44 s | ctrl | 1 | 38 s |
+| noise | 5 | 21 s | ctrl_flow | 1 | 69 s (wall, one core) |
 
-A vce run (420 to 434 s) and a system run (358 to 378 s) are the longest single runs. Runs start in the order of the rows, so the project's row testmode_system comes first among its own rows. The planted faults rerun their rows at every corner, and rf1_short reruns the model bench five times.
+A vce run (433 to 444 s) and a system run (241 to 249 s) are the longest single runs. Runs start in the order of the rows, so the project's row testmode_system comes first among its own rows, and its two system runs still end the spec check about 140 s after the others. Before the system bench was shortened, a whole run on a clean clone took 1854 s, with its system runs at 401 to 420 s and most other benches' CPU time 7 to 25 % above the figures here for the same simulations, so the machine's speed alone moves the whole run by a tenth or more. The planted faults rerun their rows at every corner, and rf1_short reruns the model bench five times.
 
 ## Documents
 
