@@ -9,9 +9,15 @@ input where the transistors' does, interpolated between their swept levels.
 The low range clips on one side, where the follower's sink runs out, and a
 tanh fitted to the fundamental there misses the distortion by a wide margin.
 
+The bench prints the model's own transimpedance at 10 MHz in each range and
+its high-range -3 dB bandwidth, both from the model's ac run in ngspice, and
+the model's transimpedance against the transistors' in dB.
+
 The dynamic range takes every input as rms. The largest input of a range is
-the 50 MHz sine, at the amplitude where the model's THD reaches -30 dBc,
-divided by sqrt(2), and the noise is the model's input noise current
+the 50 MHz sine at the amplitude where the model's THD reaches -30 dBc, or
+the DC loop's 500 uA if that is smaller, divided by sqrt(2). A photocurrent
+cannot go below zero, so a sine of 500 uA peak needs 500 uA of average light,
+all that the loop can sink. The noise is the model's input noise current
 integrated from 100 kHz to 600 MHz (an rms value). dr_db is the low range's
 largest input over the high range's noise, dr_high_db and dr_low_db are each
 range's largest input over its own noise.
@@ -32,6 +38,7 @@ from horlux.records import RecordError, print_figure, read_wrdata, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_OSDI = ROOT / "build" / "model" / "horlux.osdi"
+MODEL_SOURCE = ROOT / "model" / "horlux.va"
 CARD = "horlux_model.spice"
 MODEL_NAME = "horlux_fit"
 RANGES = ("high", "low")
@@ -57,6 +64,9 @@ MAX_STEP = "150p"
 
 INPUT_RESISTANCE = 50.0
 LOGIC_HIGH = 1.2
+
+# average photocurrent that the DC loop sinks, so the largest peak of a sine about it
+LIGHT_RANGE = 500e-6
 
 
 def environment(name):
@@ -247,6 +257,80 @@ wrdata steps_high.txt v(outp,outn) v(mark)
                            control, f"lo=0 inj=0 light={SWEEP_BASE['high']:g}")
 
 
+def model_parameters(source=MODEL_SOURCE):
+    """{name: default} of every parameter that the model declares, a default that names another parameter
+    taking that one's, and None where the default is an expression."""
+    source = Path(source)
+    if not source.is_file():
+        raise RecordError(f"{source}: missing")
+    found = re.findall(r"^\s*parameter\s+(?:real|integer)\s+(\w+)\s*=\s*([^\s;]+)", source.read_text(), re.MULTILINE)
+    if not found:
+        raise RecordError(f"{source}: declares no parameter")
+    defaults = {}
+    for name, value in found:
+        try:
+            defaults[name] = float(value)
+        except ValueError:
+            defaults[name] = defaults.get(value)
+    return defaults
+
+
+def checked_parameters(parameters, source=MODEL_SOURCE):
+    """The parameters, refused if one is not the model's or not a finite number.
+
+    ngspice only warns of a parameter that a model does not have and leaves the model at its
+    default, so a misspelt key would pass silently.
+    """
+    unknown = sorted(set(parameters) - set(model_parameters(source)))
+    if unknown:
+        raise RecordError(f"the model has no parameter {', '.join(unknown)}")
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise RecordError(f"parameter {name} is {value}")
+    return parameters
+
+
+def read_card(path, source=MODEL_SOURCE):
+    """{name: value} of the card horlux_fit in a file, each a parameter of the model."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path}: missing")
+    lines = [line.strip() for line in path.read_text().splitlines()]
+    heading = f".model {MODEL_NAME} horlux".lower()
+    starts = [k for k, line in enumerate(lines) if line.lower().startswith(heading)]
+    if len(starts) != 1:
+        raise RecordError(f"{path}: holds {len(starts)} cards {MODEL_NAME}, expected one")
+    words = lines[starts[0]][len(heading):].split()
+    for line in lines[starts[0] + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line[1:].split()
+    parameters = {}
+    for word in words:
+        name, equals, value = word.partition("=")
+        try:
+            number = float(value)
+        except ValueError:
+            number = None
+        if not equals or not name or number is None:
+            raise RecordError(f"{path}: '{word}' is not name=number")
+        if name.lower() in parameters:
+            raise RecordError(f"{path}: {name} is given twice")
+        parameters[name.lower()] = number
+    if not parameters:
+        raise RecordError(f"{path}: the card sets no parameter")
+    return checked_parameters(parameters, source)
+
+
+def run_model(deck, folder, name):
+    """Runs a deck of the model, refused if ngspice ignored a parameter of a card."""
+    log = spice.run(deck, folder, name)
+    ignored = [line.strip() for line in log.splitlines() if re.search(r"unrecognized parameter", line, re.IGNORECASE)]
+    if ignored:
+        raise spice.SimulationError(f"ngspice ignored a model parameter in {Path(folder) / name}: {ignored[0]}")
+    return log
+
+
 def card(parameters, comment):
     lines = [f"* {comment}", f".model {MODEL_NAME} horlux"]
     lines += [f"+ {name}={value:.6g}" for name, value in parameters.items()]
@@ -332,11 +416,11 @@ def fit(folder, header, netlist):
         width = model_fit.bandwidth(frequency, abs(response), z)
         f0, q = model_fit.fit_poles(frequency, response, z, 2 * width, INPUT_RESISTANCE)
         parameters.update({f"z_{name}": z, f"f0_{name}": f0, f"q_{name}": q})
-        figures[f"fit_z_{name}_dbohm"] = 20 * math.log10(z)
+        figures[f"z_{name}_dbohm"] = 20 * math.log10(z)
         figures[f"bw_{name}_mhz"] = width / 1e6
         figures[f"fit_f0_{name}_mhz"] = f0 / 1e6
         figures[f"fit_q_{name}"] = q
-        figures[f"fit_bw_{name}_mhz"] = model_fit.model_bandwidth(z, f0, q, INPUT_RESISTANCE) / 1e6
+        results[f"z_{name}"] = z
         results[f"bw_{name}"] = width
 
         frequency, density = model_fit.read_density(folder / f"noise_{name}.txt")
@@ -361,29 +445,55 @@ def fit(folder, header, netlist):
     return parameters, figures, results
 
 
-def check_model(folder, card_path, largest):
-    """Runs the fitted model and returns its figures; largest holds the transistors' -30 dBc inputs."""
-    spice.run(model_small_signal_deck(card_path), folder, "model_small.sp")
+def model_small_signal(folder):
+    """Figures and results of the model's own ac and .noise runs in each range."""
     figures, results = {}, {}
     for name in RANGES:
-        frequency, response = model_fit.read_response(folder / f"model_ac_{name}.txt")
-        z = model_fit.midband(frequency, response)
-        results[f"bw_{name}"] = model_fit.bandwidth(frequency, abs(response), z)
+        frequency, response = model_fit.read_response(Path(folder) / f"model_ac_{name}.txt")
+        results[f"z_{name}"] = model_fit.midband(frequency, response)
+        results[f"bw_{name}"] = model_fit.bandwidth(frequency, abs(response), results[f"z_{name}"])
+        figures[f"model_z_{name}_dbohm"] = 20 * math.log10(results[f"z_{name}"])
         figures[f"model_bw_{name}_mhz"] = results[f"bw_{name}"] / 1e6
-        frequency, density = model_fit.read_density(folder / f"model_noise_{name}.txt")
+        frequency, density = model_fit.read_density(Path(folder) / f"model_noise_{name}.txt")
         results[f"noise_{name}"] = math.sqrt(model_fit.band_power(frequency, density, BAND))
         figures[f"model_in_{name}_rms_na"] = results[f"noise_{name}"] * 1e9
+    return figures, results
+
+
+def check_model(folder, card_path, largest):
+    """Runs the fitted model and returns its figures; largest holds the transistors' -30 dBc inputs."""
+    read_card(card_path)
+    run_model(model_small_signal_deck(card_path), folder, "model_small.sp")
+    figures, results = model_small_signal(folder)
 
     # The model's sweep is finer than the transistors' and straddles their -30 dBc input by half a
     # step, so its own crossing is interpolated as theirs was.
     count, ratio = 16, 1.05
     bases = {name: largest[name] * ratio ** (0.5 - count // 2) for name in RANGES}
-    spice.run(model_sweep_deck(card_path, bases, count, ratio), folder, "model_sweep.sp")
+    run_model(model_sweep_deck(card_path, bases, count, ratio), folder, "model_sweep.sp")
     for name in RANGES:
         levels = read_sweep(folder / f"model_sweep_{name}.txt", bases[name], count, ratio)
         results[f"largest_{name}"] = model_fit.largest_input(*thd_curve(levels))
         figures[f"model_i30_{name}_ua"] = results[f"largest_{name}"] * 1e6
     return figures, results
+
+
+def comparison(model, transistors, light_range=LIGHT_RANGE):
+    """Figures of the model against the transistors, and the dynamic range on the model."""
+    figures = {}
+    for name in RANGES:
+        figures[f"z_{name}_error_db"] = model_fit.level_difference_db(model[f"z_{name}"], transistors[f"z_{name}"])
+    figures["z_error_db"] = model_fit.largest_deviation([figures[f"z_{name}_error_db"] for name in RANGES])
+    figures["bw_error_pct"] = 100 * (model["bw_high"] / transistors["bw_high"] - 1)
+    figures["bw_low_error_pct"] = 100 * (model["bw_low"] / transistors["bw_low"] - 1)
+
+    largest = {name: model_fit.bounded_input(model[f"largest_{name}"], light_range) for name in RANGES}
+    figures["light_range_ua"] = light_range * 1e6
+    figures["dr_input_ua"] = largest["low"] * 1e6
+    figures["dr_db"] = model_fit.dynamic_range_db(largest["low"], model["noise_high"])
+    figures["dr_high_db"] = model_fit.dynamic_range_db(largest["high"], model["noise_high"])
+    figures["dr_low_db"] = model_fit.dynamic_range_db(largest["low"], model["noise_low"])
+    return figures
 
 
 def write_compression(path, levels):
@@ -419,12 +529,9 @@ def main(argv=None):
         figures, model = check_model(folder, card_path, largest)
         for name in sorted(figures):
             print_figure(name, figures[name])
-
-        print_figure("bw_error_pct", 100 * (model["bw_high"] / transistors["bw_high"] - 1))
-        print_figure("bw_low_error_pct", 100 * (model["bw_low"] / transistors["bw_low"] - 1))
-        print_figure("dr_db", model_fit.dynamic_range_db(model["largest_low"], model["noise_high"]))
-        print_figure("dr_high_db", model_fit.dynamic_range_db(model["largest_high"], model["noise_high"]))
-        print_figure("dr_low_db", model_fit.dynamic_range_db(model["largest_low"], model["noise_low"]))
+        figures = comparison(model, transistors)
+        for name in figures:
+            print_figure(name, figures[name])
 
         children = resource.getrusage(resource.RUSAGE_CHILDREN)
         print_figure("cpu_s", children.ru_utime + children.ru_stime + clock.process_time() - start)

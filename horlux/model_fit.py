@@ -6,7 +6,6 @@ from scipy import optimize
 from horlux import spectrum
 from horlux.noise import PHOTODIODE_CAPACITANCE, PHOTODIODE_RESISTANCE, integrate
 from horlux.records import RecordError, read_wrdata
-from horlux.tester import two_pole_bandwidth
 
 THD_LIMIT = -30.0
 HARMONICS = 7
@@ -101,19 +100,6 @@ def fit_poles(frequency, response, z, stop, input_resistance, start=10e6):
     if not (0.06 * stop < f0 < 19 * stop and 0.11 < q < 9):
         raise RecordError(f"the pole fit ran to its bound (f0 {f0:.4g} Hz, q {q:.3g})")
     return f0, q
-
-
-def model_bandwidth(z, f0, q, input_resistance):
-    """-3 dB frequency of the model's transimpedance from the bench photodiode, against its value at 10 MHz."""
-    reference = abs(model_response(10e6, z, f0, q, input_resistance))
-    top = 10 * two_pole_bandwidth(2 * math.pi * f0, 0.5 / q)
-
-    def excess(frequency):
-        return abs(model_response(frequency, z, f0, q, input_resistance)) / reference - math.sqrt(0.5)
-
-    grid = np.logspace(7, math.log10(top), 400)
-    above = np.flatnonzero([excess(f) >= 0 for f in grid])
-    return optimize.brentq(excess, grid[above[-1]], grid[above[-1] + 1], xtol=1e-3)
 
 
 def band_power(frequency, density, band, reach=1.1):
@@ -261,6 +247,28 @@ def injector_gain(test_transimpedance, photodiode_transimpedance):
     if gain <= 0:
         raise RecordError(f"the test-mode step has the wrong sign (gain {gain:.3g})")
     return gain
+
+
+def level_difference_db(value, reference):
+    """Ratio in dB of one magnitude to another."""
+    if not (value > 0 and reference > 0 and math.isfinite(value) and math.isfinite(reference)):
+        raise RecordError(f"magnitudes must be positive and finite ({value}, {reference})")
+    return 20 * math.log10(value / reference)
+
+
+def largest_deviation(values):
+    """The value farthest from zero, with its sign."""
+    values = list(values)
+    if not values or not all(math.isfinite(value) for value in values):
+        raise RecordError("no finite values to compare")
+    return max(values, key=abs)
+
+
+def bounded_input(largest_peak, bound_peak):
+    """The smaller of a -30 dBc input and the peak that the light range allows."""
+    if not (largest_peak > 0 and bound_peak > 0):
+        raise RecordError("input and bound must be positive")
+    return min(largest_peak, bound_peak)
 
 
 def dynamic_range_db(largest_peak, noise_rms):

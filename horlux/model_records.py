@@ -38,15 +38,14 @@ def checked_card(path):
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path}: missing; run the model bench at tt first (make model-fit)")
-    if f".model {model_bench.MODEL_NAME} horlux" not in path.read_text():
-        raise RecordError(f"{path}: holds no .model {model_bench.MODEL_NAME} horlux card")
+    model_bench.read_card(path)
     return path.resolve()
 
 
 def thd_sweep(card, folder):
     """{range: [(amplitude, harmonics), ...]} of the model over the whole THD sweep."""
     bases = dict(THD_START)
-    spice.run(model_bench.model_sweep_deck(card, bases, THD_LEVELS, THD_RATIO, "thd"), folder, "thd.sp")
+    model_bench.run_model(model_bench.model_sweep_deck(card, bases, THD_LEVELS, THD_RATIO, "thd"), folder, "thd.sp")
     return {name: model_bench.read_sweep(folder / f"thd_{name}.txt", bases[name], THD_LEVELS, THD_RATIO)
             for name in model_bench.RANGES}
 
@@ -148,7 +147,7 @@ def eye_figures(delays, lowest_one, highest_zero):
 
 def report_prbs(card, folder):
     bits = prbs.sequence(PRBS_ORDER)
-    log = spice.run(prbs_deck(card, bits), folder, "prbs.sp")
+    log = model_bench.run_model(prbs_deck(card, bits), folder, "prbs.sp")
     noise = spice.figures(log, [f"out_{name}_v" for name in model_bench.RANGES])
     skip_time = PRBS_START + PRBS_SKIP_BITS * BIT
     for name in model_bench.RANGES:

@@ -30,7 +30,8 @@ def test_known_poles_come_back(f0, q):
     width = model_fit.bandwidth(frequency, abs(response), z)
     fitted = model_fit.fit_poles(frequency, response, z, 2 * width, INPUT_RESISTANCE)
     assert fitted == pytest.approx((f0, q), rel=1e-3)
-    assert model_fit.model_bandwidth(z, *fitted, INPUT_RESISTANCE) == pytest.approx(width, rel=2e-3)
+    model = model_fit.model_response(frequency, z, *fitted, INPUT_RESISTANCE)
+    assert model_fit.bandwidth(frequency, abs(model), z) == pytest.approx(width, rel=2e-3)
 
 
 def test_midband_and_bandwidth_known():
@@ -157,3 +158,43 @@ def test_dynamic_range_takes_the_sine_as_rms():
     assert model_fit.dynamic_range_db(1e-3, 100e-9) == pytest.approx(76.990, abs=1e-3)
     with pytest.raises(RecordError):
         model_fit.dynamic_range_db(1e-3, 0.0)
+
+
+def test_level_difference_known():
+    assert model_fit.level_difference_db(316.2, 356.0) == pytest.approx(-1.0298, abs=1e-4)
+    assert model_fit.level_difference_db(356.0, 316.2) == pytest.approx(1.0298, abs=1e-4)
+    assert model_fit.level_difference_db(2.0, 1.0) == pytest.approx(6.0206, abs=1e-4)
+    for value, reference in ((0.0, 1.0), (1.0, -1.0), (float("nan"), 1.0)):
+        with pytest.raises(RecordError):
+            model_fit.level_difference_db(value, reference)
+
+
+@pytest.mark.parametrize("values, worst", [([0.1, -0.15], -0.15), ([-0.15, 0.1], -0.15),
+                                           ([0.15, -0.1], 0.15), ([-0.1, 0.15], 0.15)])
+def test_largest_deviation_keeps_its_sign_in_either_order(values, worst):
+    assert model_fit.largest_deviation(values) == worst
+
+
+def test_largest_deviation_without_values_fails():
+    with pytest.raises(RecordError):
+        model_fit.largest_deviation([])
+    with pytest.raises(RecordError):
+        model_fit.largest_deviation([0.1, float("nan")])
+
+
+@pytest.mark.parametrize("largest, bound, smaller", [(805e-6, 500e-6, 500e-6), (500e-6, 805e-6, 500e-6),
+                                                     (128e-6, 500e-6, 128e-6), (500e-6, 128e-6, 128e-6)])
+def test_bounded_input_takes_the_smaller(largest, bound, smaller):
+    assert model_fit.bounded_input(largest, bound) == smaller
+
+
+def test_bounded_input_refuses_a_missing_figure():
+    with pytest.raises(RecordError):
+        model_fit.bounded_input(0.0, 500e-6)
+    with pytest.raises(RecordError):
+        model_fit.bounded_input(805e-6, float("nan"))
+
+
+def test_dynamic_range_bounded_by_the_light_range():
+    largest = model_fit.bounded_input(805e-6, 500e-6)
+    assert model_fit.dynamic_range_db(largest, 207.7e-9) == pytest.approx(64.62, abs=0.01)

@@ -42,7 +42,10 @@ def test_card_missing_or_foreign_fails(tmp_path):
     with pytest.raises(RecordError, match="missing"):
         model_records.checked_card(tmp_path / "horlux_model.spice")
     (tmp_path / "horlux_model.spice").write_text(".model other resistor r=1\n")
-    with pytest.raises(RecordError, match="no .model horlux_fit"):
+    with pytest.raises(RecordError, match="0 cards horlux_fit"):
+        model_records.checked_card(tmp_path / "horlux_model.spice")
+    (tmp_path / "horlux_model.spice").write_text(".model horlux_fit horlux\n+ z_high=3162\n+ z_lwo=356\n")
+    with pytest.raises(RecordError, match="no parameter z_lwo"):
         model_records.checked_card(tmp_path / "horlux_model.spice")
 
 
