@@ -7,7 +7,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from horlux import ctrl_check, spice
+from horlux import ctrl_check, model_bench, spice
 from horlux.records import RecordError, signoff_dir
 from horlux.spice import SimulationError, kit_root
 
@@ -118,7 +118,8 @@ def deck(scenario, header, controller, model, front_end, vddd):
     edges = clock_edges(scenario)
     stop = edges[-1] + PERIOD
     reset = steps([(0, 0), (RESET_EDGE, 1)] + scenario.reset, edges, vddd)
-    parameters = " ".join(f"{name}={value:g}" for name, value in front_end.__dict__.items())
+    checked = model_bench.checked_parameters(dict(front_end.__dict__))
+    parameters = " ".join(f"{name}={value:g}" for name, value in checked.items())
     vectors = " ".join(ctrl_check.COLUMNS.values())
     return f"""Horlux controller with the front end's model, {scenario.name}
 .include {header}
@@ -206,7 +207,7 @@ def simulate(scenario, folder, header, controller, model, front_end, vddd):
     (where / ".spiceinit").write_text(spiceinit())
     (where / "deck.sp").write_text(deck(scenario, header, controller, model, front_end, vddd))
     log = run(["ngspice", "-b", "deck.sp"], where, "deck.log")
-    errors = spice.failures(log)
+    errors = spice.failures(log) + [line for line in log.splitlines() if "unrecognized parameter" in line.lower()]
     if errors:
         raise SimulationError(f"ngspice reported on {scenario.name}: " + "; ".join(errors[:3]))
     return ctrl_check.read_record(where / "record.txt", vddd)

@@ -55,16 +55,18 @@ TESTER_WIDTH = 200e-9
 class FrontEnd:
     """The model's parameters that the checks need, as the bench sets them."""
 
-    z_high: float = 3162.0
-    z_low: float = 316.2
-    f0_high: float = 1.6e9
-    q_high: float = 0.6
-    f0_low: float = 1.6e9
-    q_low: float = 0.6
-    vsat_high: float = 0.5
-    vsat_low: float = 0.5
-    inj_gain: float = 1.0
-    inj_gain_low: float = 1.0
+    # The transimpedances and injector gains differ from the model's defaults by more than the checks'
+    # tolerances, so one that does not reach the model fails a check. The unit currents stay nominal.
+    z_high: float = 3400.0
+    z_low: float = 356.0
+    f0_high: float = 1.17e9
+    q_high: float = 0.8
+    f0_low: float = 1.9e9
+    q_low: float = 0.67
+    vsat_high: float = 0.625
+    vsat_low: float = 0.387
+    inj_gain: float = 1.04
+    inj_gain_low: float = 0.96
     i_unit_high: float = 10e-6
     i_unit_low: float = 50e-6
 
