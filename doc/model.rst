@@ -94,117 +94,131 @@ run folder. Each parameter comes from one run of the transistors:
    * - v_in, v_cm
      - operating point
 
-The bench then runs the model in the same photodiode and prints the model's
-bandwidth error against the transistors' (``bw_error_pct``, row
-``model_bw``) and the dynamic range (``dr_db``, stretch row ``dyn_range``),
-the low range's largest -30 dBc sine input in rms over the high range's
-integrated input noise. ``dr_high_db`` and ``dr_low_db`` are each range's
-largest input over its own noise. The rows ``fit_z_high``, ``fit_z_low`` and
-``fit_bw_high`` hold the fitted figures to the specification's limits.
+The bench checks every key of the card against the parameters that
+``model/horlux.va`` declares before it runs the model, and refuses a run whose
+log shows a parameter that ngspice ignored. A misspelt key would otherwise
+leave that parameter at its default without an error.
+
+The bench then runs the model in the same photodiode and the same ac and
+.noise analyses as the transistors, and reads every figure of the model from
+those runs:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - model_z_high_dbohm, model_z_low_dbohm
+     - the model's transimpedance at 10 MHz in each range (rows
+       ``fit_z_high`` and ``fit_z_low``, 68 to 72 and 48 to 52 dBOhm)
+   * - model_bw_high_mhz
+     - the model's high-range -3 dB bandwidth against its 10 MHz value (row
+       ``fit_bw_high``, at least 600 MHz)
+   * - z_high_error_db, z_low_error_db
+     - the model's transimpedance at 10 MHz over the transistors' (z_high_dbohm,
+       z_low_dbohm), in dB
+   * - z_error_db
+     - the one of the two farther from zero (row ``model_z``, within 0.2 dB)
+   * - bw_error_pct
+     - the model's high-range bandwidth against the transistors' (row
+       ``model_bw``, within 10 %)
+   * - dr_db
+     - the dynamic range (stretch row ``dyn_range``, at least 65 dB)
+
+The dynamic range takes every input as rms. The largest input of a range is
+the 50 MHz sine at the model's -30 dBc input (``model_i30_low_ua``, peak) or
+500 uA peak (``light_range_ua``), whichever is smaller, and ``dr_input_ua``
+prints the one taken. The bound holds because a photocurrent cannot go below
+zero, so a sine of 500 uA peak already needs 500 uA of average light, all
+that the DC loop can sink (1 mA peak-to-peak on 500 uA). ``dr_db`` is the low
+range's largest input over the high range's input noise from 100 kHz to
+600 MHz, and ``dr_high_db`` and ``dr_low_db`` are each range's largest input
+over its own noise.
 
 Results
 -------
 
-In the CI run (``signoff run signoff/horlux.toml``, extracted core) the
-model bench gave:
+The model bench was run at two corners on the extracted core, by
+``signoff sim signoff/horlux.toml model --corner tt`` and
+``--corner ff_hot``:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 14 14 14
+   :widths: 50 25 25
 
    * - Figure
      - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
      - ff_hot
-   * - fit_z_high_dbohm, fit_z_low_dbohm
+   * - z_high_dbohm, z_low_dbohm (transistors)
      - 69.98, 49.85
-     - 71.01, 50.54
-     - 70.67, 51.04
-     - 69.26, 48.69
      - 68.85, 49.08
-   * - bw_high_mhz (transistors), fit_bw_high_mhz
+   * - model_z_high_dbohm, model_z_low_dbohm
+     - 69.98, 49.85
+     - 68.85, 49.08
+   * - z_high_error_db, z_low_error_db
+     - 0.0001, -0.00004
+     - 0.0001, -0.00003
+   * - bw_high_mhz (transistors), model_bw_high_mhz
      - 1255, 1266
-     - 1076, 1095
-     - 1096, 1084
-     - 1412, 1467
-     - 1494, 1529
-   * - bw_low_mhz (transistors), fit_bw_low_mhz
+     - 1494, 1528
+   * - bw_low_mhz (transistors), model_bw_low_mhz
      - 1621, 1688
-     - 1413, 1460
-     - 1341, 1409
-     - 1928, 2000
-     - 1919, 2033
+     - 1919, 2032
+   * - bw_error_pct, bw_low_error_pct
+     - 0.88, 4.12
+     - 2.24, 5.89
    * - fit_f0_high_mhz, fit_q_high
      - 1168, 0.795
-     - 1004, 0.795
-     - 919, 0.887
-     - 1489, 0.723
      - 1372, 0.833
    * - fit_f0_low_mhz, fit_q_low
      - 1895, 0.669
-     - 1545, 0.695
-     - 1504, 0.688
-     - 2432, 0.641
      - 2316, 0.675
    * - fit_i_white_pa, fit_i_f2_pa_per_ghz
      - 8.34, 3.93
-     - 7.89, 4.23
-     - 8.24, 7.38
-     - 8.39, 0
      - 8.80, 3.54
    * - fit_i_white_low_pa, fit_i_f2_low_pa_per_ghz
      - 26.2, 0
-     - 23.4, 0
-     - 26.5, 8.89
-     - 25.0, 0
      - 28.7, 0
    * - in_rms_na (transistors), model_in_high_rms_na
      - 207.0, 207.7
-     - 196.7, 197.3
-     - 211.2, 211.9
-     - 205.5, 206.1
      - 217.7, 218.3
+   * - in_low_rms_na (transistors), model_in_low_rms_na
+     - 642.6, 643.1
+     - 703.6, 704.1
    * - fit_vsat_high_mv, fit_vsat_low_mv
      - 625, 387
-     - 675, 436
-     - 666, 466
-     - 563, 327
      - 564, 331
-   * - i30_high_ua, i30_low_ua (peak)
+   * - i30_high_ua, i30_low_ua (transistors, peak)
      - 128, 805
-     - 123, 839
-     - 126, 845
-     - 125, 779
      - 132, 752
+   * - model_i30_high_ua, model_i30_low_ua (peak)
+     - 128, 805
+     - 132, 753
    * - fit_inj_gain, fit_inj_gain_low
      - 1.003, 1.011
-     - 1.007, 1.007
-     - 1.006, 1.007
-     - 1.004, 1.009
      - 1.004, 1.008
-   * - bw_error_pct, bw_low_error_pct
-     - 0.88, 4.12
-     - 1.67, 3.19
-     - -1.24, 5.06
-     - 3.81, 3.70
-     - 2.24, 5.89
+   * - light_range_ua, dr_input_ua
+     - 500, 500
+     - 500, 500
    * - dr_db, dr_high_db, dr_low_db
-     - 68.8, 52.8, 58.9
-     - 69.6, 52.9, 60.3
-     - 69.0, 52.5, 59.2
-     - 68.5, 52.7, 59.1
-     - 67.7, 52.6, 57.6
+     - 64.6, 52.8, 54.8
+     - 64.2, 52.6, 54.0
    * - CPU time of the run
      - 41 s
-     - 43 s
-     - 50 s
-     - 42 s
      - 41 s
 
+The model's transimpedance at 10 MHz agrees with the transistors' within
+0.001 dB, because the fit takes z_high and z_low at that frequency. The low
+range's -30 dBc input lies above 500 uA at both corners, so the bound sets
+the dynamic range. The stretch row ``dyn_range`` is not met at tt or ff_hot.
+From the high-range input noise of the model in the last CI run (197.3 to
+218.3 nA), the bound gives 64.6 dB at tt, 65.1 dB at ss_cold, 64.4 dB at
+ss_hot, 64.7 dB at ff_cold and 64.2 dB at ff_hot, so the row is expected to
+be met at ss_cold alone. An input noise of 180 nA would give 65.9 dB.
+
 The rising term fits to zero where the white part dominates to 600 MHz
-(R_F2 in the low range, and the high range at ff_cold).
+(R_F2 in the low range, and the high range at ff_cold in the last CI run).
 
 Long records
 ------------
