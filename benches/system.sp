@@ -45,15 +45,23 @@ RTEST TEST_S TEST_EN 1k
 .control
 set num_threads=1
 set wr_singlescale
+
+* The record runs on a copy of this netlist that also saves every gate, source and drain node of its
+* sg13_hv transistors, and its extremes are written for horlux.gate_max.
+shell env PYTHONPATH=$ROOT python3 -m horlux.gate_max prepare
+source gate_circuit.cir
 save outp outn pattern test_mark refmark lo_d inj_on_d
 * wrdata writes 9 digits unless told, 1 ps at 120 us, and steps shorter than that would repeat a time.
 set numdgt=15
 tran 1n 134.2u 0 20n
+set curplotname = system
 wrdata eye.txt v(outp,outn) v(pattern)
 wrdata reference.txt v(outp,outn) v(refmark)
 wrdata sequence.txt v(outp,outn) v(test_mark)
 meas tran mark_pulses_high when v(test_mark)=0.6 rise=8
 meas tran range_lo_at when v(lo_d)=0.6 rise=1
+set gate_plots = ( $curplot )
+source gate_measure.cir
 shell sh $ROOT/benches/cputime.sh
 .endc
 .end

@@ -1,13 +1,14 @@
-Horlux collector-emitter voltages through power-up, mode changes, light steps and data
+Horlux collector-emitter and gate voltages through power-up, mode changes, light steps and data
 .include ../netlists/horlux_afe.spice
 .include harness.spice
 .include prbs7.spice
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
-.param vddd=1.2 steady=0 light=0 change=0 tstep=1 modes=0 tmode=1
+.param vddd=1.2 steady=0 light=0 change=0 tstep=1 modes=0 tmode=1 vdd_delay=0
 .param iavg=0 ipp=0 ilow={iavg-ipp/2} ihigh={iavg+ipp/2}
 
-* VDD rises in 5 us before VDDD and RST_N is released at 20 us, unless the run starts steady
-VDD VDD 0 pwl(0 {steady*vdd} 5u {vdd})
+* VDD rises in 5 us before VDDD and RST_N is released at 20 us, unless the run starts steady or VDD
+* is delayed until after VDDD
+VDD VDD 0 pwl(0 {steady*vdd} 5u {vdd}) td={vdd_delay}
 VDDD VDDD 0 pwl(0 {steady*vddd} 5u {steady*vddd} 6u {vddd})
 VRST RST_S 0 pwl(0 {steady*vddd} 20u {steady*vddd} 20.0001u {vddd})
 
@@ -22,28 +23,41 @@ VU2 U2_S 0 pwl(0 0 {tmode+8u} 0 {tmode+8.0001u} {modes*vddd} {tmode+12u} {modes*
 
 .control
 set num_threads=1
-save xafe.xtop.xcore.x1 xafe.xtop.xcore.x2 xafe.ef xafe.efr xafe.xtop.xcore.x1r xafe.xtop.xcore.x2r
-save xafe.xtop.xpost.xa xafe.xtop.xpost.ea xafe.xtop.xpost.xb xafe.xtop.xpost.eb xafe.xtop.xcore.q1ref
-save xafe.xtop.xinj.raillow xafe.xtop.xinj.dump xafe.xtop.xcore.g2 xafe.xtop.b2 vdd xafe.xtop.lo
+
+* The records run on a copy of this netlist that also saves every gate, source and drain node of its
+* sg13_hv transistors, and their extremes are written for horlux.gate_max after the last record.
+* A reset drops the saves made here, so they follow each one.
+shell env PYTHONPATH=$ROOT python3 -m horlux.gate_max prepare
+source gate_circuit.cir
+set gate_plots = ( )
 
 * power-up without and with 500 uA of light; mode changes and a 0 to 500 uA step; a 500 to 0 uA step;
-* 600 uA peak-to-peak data on 300 uA
+* 600 uA peak-to-peak data on 300 uA; power-up with VDDD first
 * Power-up runs take 5 ns steps, because at 20 ns they stop on a time step too small, and start from a
 * discharged circuit, because the operating point with no supply does not converge at ss_cold.
+* Each record ends well after the last maximum of vce_max_v or gate_max_v at tt, ss_cold, ss_hot and
+* ff_hot in records of 100 to 250 us, so cutting them there moved neither figure.
 let run = 0
-while run < 5
+while run < 6
   let from = 0
   if run = 0
-    tran 5n 100u 0 5n uic
+    set gate_record = power-up
+    * vce_max_v peaks on the supply ramp, by 5 us, and the gates at the reset release at 20 us
+    set analysis = ( 5n 40u 0 5n uic )
     let from = 30u
   end
   if run = 1
+    set gate_record = light-power-up
+    * Q2's V_CE peaks 17 to 34 us after the reset release, while the loop takes up the light
+    set analysis = ( 5n 100u 0 5n uic )
     alterparam light=1
     reset
-    tran 5n 200u 0 5n uic
     let from = 30u
   end
   if run = 2
+    set gate_record = modes-step
+    * the modes change from 2 to 22 us, and Q2's V_CE peaks 21 to 40 us after the step at 30 us
+    set analysis = ( 20n 130u 0 20n )
     alterparam steady=1
     alterparam light=0
     alterparam modes=1
@@ -51,26 +65,45 @@ while run < 5
     alterparam change=1
     alterparam tstep=30u
     reset
-    tran 20n 250u 0 20n
   end
   if run = 3
+    set gate_record = step-down
+    * Q1's V_CE peaks at the step at 10 us
+    set analysis = ( 20n 80u 0 20n )
     alterparam light=1
     alterparam modes=0
     alterparam tmode=1
     alterparam change=-1
     alterparam tstep=10u
     reset
-    tran 20n 250u 0 20n
   end
   if run = 4
+    set gate_record = data
+    set analysis = ( 10p 135n 0 10p )
     alterparam light=0
     alterparam change=0
     alterparam tstep=1
     alterparam iavg=300u
     alterparam ipp=600u
     reset
-    tran 10p 135n 0 10p
   end
+  if run = 5
+    set gate_record = vddd-first
+    * VDDD rises at 5 us, VDD from 10 to 15 us and RST_N at 20 us
+    set analysis = ( 5n 30u 0 5n uic )
+    alterparam steady=0
+    alterparam iavg=0
+    alterparam ipp=0
+    alterparam vdd_delay=10u
+    reset
+    let from = 25u
+  end
+  save xafe.xtop.xcore.x1 xafe.xtop.xcore.x2 xafe.ef xafe.efr xafe.xtop.xcore.x1r xafe.xtop.xcore.x2r
+  save xafe.xtop.xpost.xa xafe.xtop.xpost.ea xafe.xtop.xpost.xb xafe.xtop.xpost.eb xafe.xtop.xcore.q1ref
+  save xafe.xtop.xinj.raillow xafe.xtop.xinj.dump xafe.xtop.xcore.g2 xafe.xtop.b2 vdd
+  tran $analysis
+  set curplotname = $gate_record
+  set gate_plots = ( $gate_plots $curplot )
 
   meas tran vce_q1 max v(xafe.xtop.xcore.x1)
   let vce_q2_wave = v(xafe.xtop.xcore.x2) - v(xafe.ef)
@@ -119,9 +152,9 @@ while run < 5
   meas tran vcb_pair_min min vcb_pair_min_wave from=$&from
   let vsd_feed_min_wave = v(vdd) - v(xafe.xtop.xcore.g2)
   meas tran vsd_feed_min min vsd_feed_min_wave from=$&from
-  meas tran vgs_max_v max v(xafe.xtop.lo)
   let run = run + 1
 end
+source gate_measure.cir
 shell sh $ROOT/benches/cputime.sh
 .endc
 .end
