@@ -21,10 +21,12 @@ set wr_singlescale
 save outp outn @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids]
 * Every node starts at 0 V, as at a real power-up, because the operating point with light and no supply
 * does not converge at ss_cold.
-tran 10n 500u 0 20n uic
+* The record ends at 300 us, nearly twice the latest settling (159 us, ss_hot with 500 uA). Against a
+* 500 us record settle_us moved by under 0.02 us and vos_final_mv by under 0.01 mV, at ss_hot and ff_hot.
+tran 10n 300u 0 20n uic
 let vdiff = v(outp) - v(outn)
-meas tran vos_final avg vdiff from=480u to=500u
-meas tran sink_final avg @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] from=480u to=500u
+meas tran vos_final avg vdiff from=280u to=300u
+meas tran sink_final avg @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] from=280u to=300u
 let vos_final_mv = vos_final * 1e3
 let sink_final_ua = sink_final * 1e6
 print vos_final_mv sink_final_ua

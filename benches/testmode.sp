@@ -41,8 +41,10 @@ linearize
 wrdata tm_high.txt v(outp,outn) v(mark)
 
 * low range
+* A reset drops the saves, and without them every one of the front end's 2581 vectors is kept.
 alterparam lo=1
 reset
+save outp outn mark
 ac lin 5 9meg 11meg
 wrdata zpd_low.txt mag(v(outp,outn))
 tran 20p 165n 0 40p

@@ -13,13 +13,14 @@ VINJ INJ_S 0 0
 VU1 U1_S 0 0
 VU2 U2_S 0 0
 
-* The first period settles the start, the last four are analysed.
+* The first period settles the start and the last two are analysed. Against the last four periods of a
+* 100 ns record the figure moved by under 0.01 dB at ff_hot, the worst corner.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn
-tran 10p 100n 0 10p
+tran 10p 60n 0 10p
 linearize
 wrdata thd_low.txt v(outp,outn)
 shell sh $ROOT/benches/cputime.sh
