@@ -4,6 +4,7 @@ Horlux output offset with mismatch
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 .param iavg=0 vddd=1.2 lo=0
 .csparam iavg={iavg}
+.csparam vddd={vddd}
 
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -14,18 +15,19 @@ VINJ INJ_S 0 0
 VU1 U1_S 0 0
 VU2 U2_S 0 0
 
-* A main sink under 2 uA means the loop has railed.
-* With light, the photocurrent is swept up from zero and the last point is taken, because with the
-* extracted core a direct operating point with 500 uA in the low range fails in some samples at ff_cold.
-* The sink's current is read after the sweep, so it is that of the last point.
+* With light, the photocurrent is swept up from zero, because with the extracted core a direct operating
+* point with 500 uA in the low range fails in some samples at ff_cold. vos_mv is printed as the least and
+* the greatest output over every point of the sweep in each range, so each is judged. The other figures
+* are those of the last point, and a main sink under 2 uA there means the loop has railed.
 .control
 set num_threads=1
 let sweep_step = iavg / 10
 let range = 0
 while range < 2
+  * The low range is set on the source itself, because a reset would parse the whole netlist again,
+  * a seventh of the run.
   if range = 1
-    alterparam lo=1
-    reset
+    alter vlo dc = $&vddd
   end
   if iavg > 0
     dc ipd 0 $&iavg $&sweep_step
@@ -41,11 +43,15 @@ while range < 2
     let sp_final = v(xafe.xtop.xdc.sp)
     let sn_final = v(xafe.xtop.xdc.sn)
   end
-  let vos_mv = (outp_final - outn_final) * 1e3
+  let vos_sweep_mv = (v(outp) - v(outn)) * 1e3
+  let vos_mv = vecmin(vos_sweep_mv)
+  print vos_mv
+  let vos_mv = vecmax(vos_sweep_mv)
+  print vos_mv
   let sink_ua = @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] * 1e6
   let ota_in_mv = (sp_final - sn_final) * 1e3
   let divider_error_pct = 100 * (sp_final / outp_final - sn_final / outn_final) / (sn_final / outn_final)
-  print vos_mv sink_ua ota_in_mv divider_error_pct
+  print sink_ua ota_in_mv divider_error_pct
   let range = range + 1
 end
 shell sh $ROOT/benches/cputime.sh
