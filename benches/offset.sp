@@ -4,7 +4,9 @@ Horlux output offset with mismatch
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
 .param iavg=0 vddd=1.2 lo=0
 .csparam iavg={iavg}
-.csparam vddd={vddd}
+* logic_high carries VDDD's level into the control section under a name of its own, because the
+* vector of node VDDD in each plot would hide one called vddd.
+.csparam logic_high={vddd}
 
 VDD VDD 0 {vdd}
 VDDD VDDD 0 {vddd}
@@ -25,9 +27,9 @@ let sweep_step = iavg / 10
 let range = 0
 while range < 2
   * The low range is set on the source itself, because a reset would parse the whole netlist again,
-  * a seventh of the run.
+  * about a tenth of the run.
   if range = 1
-    alter vlo dc = $&vddd
+    alter vlo dc = $&logic_high
   end
   if iavg > 0
     dc ipd 0 $&iavg $&sweep_step
