@@ -37,7 +37,7 @@ class Device:
     bulk: str
 
     def oxides(self):
-        return (("V_GS", self.gate, self.source, "source"), ("V_GD", self.gate, self.drain, "drain"))
+        return (("V_GS", self.gate, self.source), ("V_GD", self.gate, self.drain))
 
 
 @dataclass(frozen=True)
@@ -50,7 +50,7 @@ class Cell:
 class Netlist:
     cells: dict
     top: tuple
-    globals: frozenset
+    global_nodes: frozenset
 
 
 @dataclass(frozen=True)
@@ -161,16 +161,16 @@ def _positional(tokens):
 
 def read_netlist(path):
     """The subcircuits, top-level statements and global nodes of a deck and the files it includes."""
-    cells, top, globals_ = {}, [], set(GROUND)
+    cells, top, global_nodes = {}, [], set(GROUND)
     name = ports = body = None
     for statement in _statements(path, True, set()):
         tokens = _tokens(statement)
         word = tokens[0]
         if word == ".subckt":
-            if name is not None:
-                raise RecordError(f"{path}: subcircuit {tokens[1]} is defined inside {name}")
             if len(tokens) < 2:
                 raise RecordError(f"{path}: .subckt without a name")
+            if name is not None:
+                raise RecordError(f"{path}: subcircuit {tokens[1]} is defined inside {name}")
             name, ports, body = tokens[1], tuple(_positional(tokens[2:])), []
         elif word == ".ends":
             if name is None:
@@ -178,7 +178,7 @@ def read_netlist(path):
             cells[name] = Cell(ports, tuple(body))
             name = None
         elif word == ".global":
-            globals_.update(tokens[1:])
+            global_nodes.update(tokens[1:])
         elif word.startswith("."):
             continue
         elif name is not None:
@@ -187,7 +187,7 @@ def read_netlist(path):
             top.append(tuple(tokens))
     if name is not None:
         raise RecordError(f"{path}: subcircuit {name} has no .ends")
-    return Netlist(cells, tuple(top), frozenset(globals_))
+    return Netlist(cells, tuple(top), frozenset(global_nodes))
 
 
 def flatten(netlist):
@@ -201,7 +201,7 @@ def flatten(netlist):
         def node(name):
             if name in ports:
                 return ports[name]
-            if name in netlist.globals:
+            if name in netlist.global_nodes:
                 return name
             return prefix + name
 
@@ -239,7 +239,7 @@ def node_pairs(devices):
     """The (gate, other) node pairs whose voltage must be recorded, each once."""
     pairs, seen = [], set()
     for device in devices:
-        for _, gate, other, _ in device.oxides():
+        for _, gate, other in device.oxides():
             if gate == other or (gate in GROUND and other in GROUND) or (gate, other) in seen:
                 continue
             seen.add((gate, other))
@@ -360,7 +360,7 @@ def record_stress(devices, extremes, record):
     """The largest |V_GS| or |V_GD| of any device in one record, ties going to the first found."""
     worst = None
     for device in devices:
-        for kind, gate, other, _ in device.oxides():
+        for kind, gate, other in device.oxides():
             if gate == other or (gate in GROUND and other in GROUND):
                 stress = Stress(0.0, 0.0, device, kind, gate, other, 0.0, record)
             else:
