@@ -35,8 +35,8 @@ set gate_plots = ( )
 * 600 uA peak-to-peak data on 300 uA; power-up with VDDD first
 * Power-up runs take 5 ns steps, because at 20 ns they stop on a time step too small, and start from a
 * discharged circuit, because the operating point with no supply does not converge at ss_cold.
-* Each record ends well after the last maximum of vce_max_v or gate_max_v at tt, ss_cold, ss_hot and
-* ff_hot in records of 100 to 250 us, so cutting them there moved neither figure.
+* Each record ends well after the latest maximum of vce_max_v and gate_max_v at the five corners, and
+* cutting the records from 100 to 250 us moved neither figure at tt or at ff_hot, the worst corner.
 let run = 0
 while run < 6
   let from = 0
