@@ -153,6 +153,13 @@ one corner are shown at tt.
 
 .. include:: results.rst
 
+Row noise_in is taken in the high range with no light. The DC loop's sink
+adds noise that rises with the average photocurrent it carries, so with
+500 uA of light the front end's input noise is far above this figure. Row
+startup is the high range. Started in the low range, the front end settles
+more slowly, because the DC loop's low corner is lower there, and that case
+is not in this figure.
+
 Curves
 ------
 
@@ -166,8 +173,8 @@ the extracted core, and from ``make model-thd`` on the model fitted at tt.
 
 .. figure:: plots/noise.png
 
-   Input noise current density in the high range at tt (noise bench). The
-   rise below 2 MHz is the DC loop's sink.
+   Input noise current density in the high range at tt with no light (noise
+   bench). The rise below 2 MHz is the DC loop's sink.
 
 .. figure:: plots/thd.png
 

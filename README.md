@@ -25,7 +25,7 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | z_high (10 MHz, and 300 kHz to 100 MHz) | 68 to 72 dBOhm | 69.97 to 70.15 dBOhm | 71.17 dBOhm, ss_cold (least 68.84, ff_hot) | ac | extracted core |
 | z_low (10 MHz, and 300 kHz to 100 MHz) | 48 to 52 dBOhm | 49.83 to 49.88 dBOhm | 48.68 dBOhm, ff_cold (greatest 51.07, ss_hot) | ac | extracted core |
 | lowcut | <= 30 kHz | 9.2 kHz, 12.5 kHz at 500 uA | 18.0 kHz, ff_cold at 500 uA | ac | extracted core |
-| noise_in | <= 350 nA | 207 nA | 217 nA, ff_hot | noise | extracted core |
+| noise_in (high range, no light) | <= 350 nA | 207 nA | 217 nA, ff_hot | noise | extracted core |
 | thd_low | <= -30 dBc | -38.3 dBc | -36.0 dBc, ff_hot | thd | extracted core |
 | offset | +-15 mV, 20 samples | -3.1 to 5.4 mV | 5.5 mV, ss_hot at 500 uA (least -3.4) | offset | extracted core |
 | testmode_high | +-5 %, 10 samples | -0.8 to 2.8 % | 3.3 %, ff_cold | testmode | extracted core |
@@ -37,7 +37,7 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | pm_rep_high | >= 45 deg | 59.9 deg | 54.1 deg, ff_hot | loops | extracted core |
 | pm_rep_low | >= 45 deg | 64.6 deg | 52.3 deg, ff_hot | loops | extracted core |
 | pm_dc | >= 45 deg | 88.9 deg, 90.2 at 500 uA | 88.6 deg, ff_cold | loops | extracted core |
-| startup | <= 500 us | 43 us, 125 us at 500 uA | 159 us, ss_hot at 500 uA | startup | extracted core |
+| startup (high range) | <= 500 us | 43 us, 125 us at 500 uA | 159 us, ss_hot at 500 uA | startup | extracted core |
 | function | >= 20 mV | 31.3 mV | 27.4 mV, ff_hot | link | extracted core |
 | function_tt | >= 20 mV, tt only | 31.1 mV (high range, 20 uA p-p), 45.7 mV (low range, 300 uA p-p) | | system | extracted core |
 | bw_low (own) | >= 600 MHz | 1619 MHz | 1338 MHz, ss_hot | ac | extracted core |
@@ -58,6 +58,8 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 | fit_z_high (own, model) | 68 to 72 dBOhm | 69.98 dBOhm | 68.85 dBOhm, ff_hot (greatest 71.01, ss_cold) | model | model |
 | fit_z_low (own, model) | 48 to 52 dBOhm | 49.85 dBOhm | 48.69 dBOhm, ff_cold (greatest 51.04, ss_hot) | model | model |
 | fit_bw_high (own, model) | >= 600 MHz | 1266 MHz | 1084 MHz, ss_hot | model | model |
+
+The input noise (noise_in) is taken with no light. The DC loop's sink adds noise that rises with the average photocurrent it carries, so with 500 uA of light the front end's input noise is far above this figure. The start-up time (startup) is that of the high range. Started in the low range, the front end settles more slowly, because the DC loop's low corner is lower there, and that case is not in this figure.
 
 The drawn core is signed off on its own by `signoff run signoff/horlux_core.toml` in the same CI run (SIGNOFF PASS). Its row bw_core (the core's -3 dB bandwidth from the photodiode to B2 - B2R, at least 1500 MHz, the plan's budget for the front stage) reads 1974 MHz at tt, 1582 MHz at ss_cold and 2611 MHz at ff_hot on the extracted layout.
 
