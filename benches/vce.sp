@@ -3,7 +3,7 @@ Horlux collector-emitter and gate voltages through power-up, mode changes, light
 .include harness.spice
 .include prbs7.spice
 XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
-.param vddd=1.2 steady=0 light=0 change=0 tstep=1 modes=0 tmode=1 vdd_delay=0
+.param vddd=1.2 steady=0 light=0 change=0 tstep=1 modes=0 tmode=1 vdd_delay=0 pulse=0
 .param iavg=0 ipp=0 ilow={iavg-ipp/2} ihigh={iavg+ipp/2}
 
 * VDD rises in 5 us before VDDD and RST_N is released at 20 us, unless the run starts steady or VDD
@@ -14,6 +14,9 @@ VRST RST_S 0 pwl(0 {steady*vddd} 20u {steady*vddd} 20.0001u {vddd})
 
 * light rising with VDD, or steady, changed by change times 500 uA at tstep
 IPD 0 PDK pwl(0 {steady*light*500u} 5u {light*500u} {tstep} {light*500u} {tstep+1n} {(light+change)*500u})
+
+* pulse times 500 uA of light from 2 to 42 ns, with 0.1 ns edges
+IPULSE 0 PDK pwl(0 0 2n 0 2.1n {pulse*500u} 42n {pulse*500u} 42.1n 0)
 
 * from tmode: low range, injector on, each unit in and out, injector off, high range
 VLO LO_S 0 pwl(0 0 {tmode} 0 {tmode+0.1n} {modes*vddd} {tmode+20u} {modes*vddd} {tmode+20.0001u} 0)
@@ -32,13 +35,13 @@ source gate_circuit.cir
 set gate_plots = ( )
 
 * power-up without and with 500 uA of light; mode changes and a 0 to 500 uA step; a 500 to 0 uA step;
-* 600 uA peak-to-peak data on 300 uA; power-up with VDDD first
+* 600 uA peak-to-peak data on 300 uA; a 40 ns pulse of 500 uA from dark; power-up with VDDD first
 * Power-up runs take 5 ns steps, because at 20 ns they stop on a time step too small, and start from a
 * discharged circuit, because the operating point with no supply does not converge at ss_cold.
 * Each record ends well after the latest maximum of vce_max_v and gate_max_v at the five corners, and
 * cutting the records from 100 to 250 us moved neither figure at tt or at ff_hot, the worst corner.
 let run = 0
-while run < 6
+while run < 7
   let from = 0
   if run = 0
     set gate_record = power-up
@@ -88,12 +91,20 @@ while run < 6
     reset
   end
   if run = 5
+    set gate_record = light-pulse
+    * Q1 saturates during the pulse, and its V_CE peaks within 1 ns of the pulse's end
+    set analysis = ( 10p 60n 0 10p )
+    alterparam iavg=0
+    alterparam ipp=0
+    alterparam pulse=1
+    reset
+  end
+  if run = 6
     set gate_record = vddd-first
     * VDDD rises at 5 us, VDD from 10 to 15 us and RST_N at 20 us
     set analysis = ( 5n 30u 0 5n uic )
     alterparam steady=0
-    alterparam iavg=0
-    alterparam ipp=0
+    alterparam pulse=0
     alterparam vdd_delay=10u
     reset
     let from = 25u
