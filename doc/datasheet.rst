@@ -205,7 +205,8 @@ Layout
 .. figure:: horlux_core.png
 
    ``horlux_core``, drawn by ``layout/horlux_core.py``: the input stage, the
-   replica, both feedback legs and the range switch, 107.6 by 72.8 um.
+   replica, both feedback legs, the range switch and the 2 pF capacitor on
+   the cascode gate line VCAS1, 107.6 by 89.1 um.
 
 The controller is placed and routed by the kit's stock OpenROAD flow
 (``rtl/flow``): 120 standard cells, 21 of them flip-flops, on a die of 98 by 98 um in the CI run.

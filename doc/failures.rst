@@ -24,6 +24,22 @@ Follower collector under a light step
    a 25 kOhm stack. A 0.5 pF capacitor from the gate to the emitter now
    carries fast edges, and the post-amplifier's gate has the same.
 
+Q1's collector at the end of a light pulse
+   A 40 ns pulse of 500 uA from dark in the high range took Q1's V_CE to
+   1.651 V at ss_cold and 1.563 V at tt, within 1 ns of the pulse's end.
+   During the pulse Q1 saturated (its collector at 0.04 V at ss_cold) and
+   pulled its cascode into triode (B2 at 0.12 V). When the light ended, B2
+   and Q1's collector rose by about 1.8 V within 0.4 ns, and the cascodes'
+   gate capacitance coupled about 125 fC into their gate line VCAS1, which
+   only the 20 uA feed and the diode stack held. VCAS1 rose from 2.02 to
+   2.80 V, and Q1's collector followed it to 1.65 V. The vce bench stepped
+   the light only with the DC loop settled, so Q1 never left saturation
+   within a record. A 2 pF cmim from VCAS1 to VSS now takes the charge,
+   VCAS1 moves by at most 48 mV, and Q1's V_CE in the pulse stays at or
+   below 1.07 V. The vce bench keeps the pulse as its record light-pulse.
+   With VCAS1 held, Q1 pulls B2 lower on a rising light edge, and Q2's
+   V_CE in the data record rose from 1.43 to 1.47 V at ff_hot.
+
 Sink railed in the low range with mismatch
    With mismatch the main sink fell to zero in some samples of the low range
    and left up to 12 mV of offset. The kit draws one 10 % emitter-area error

@@ -88,7 +88,7 @@ Y_SINK = Y_Q2 + 4.4
 Y_TIE = Y_SINK + 10.85
 Y_MC2 = Y_TIE + 1.6
 LEFT, RIGHT = min(LIVE) - 3.9, max(LIVE) + 3.9
-WIDTH, HEIGHT = 107.58, 72.78
+WIDTH, HEIGHT, TOP = 107.58, 72.78, 89.1
 
 # input transistors
 # A dummy npn13G2 has its three terminals joined on Metal1 and sits on VSS.
@@ -496,6 +496,23 @@ device("ptap1", 0, HEIGHT - 0.78, w="%gu" % WIDTH, l="0.78u")
 device("ptap1", 0, 0.78, w="0.78u", l="%gu" % (HEIGHT - 1.56))
 device("ptap1", WIDTH - 0.78, 0.78, w="0.78u", l="%gu" % (HEIGHT - 1.56))
 via(0.39, Y_Q1, "m1", "m2")
+
+# cascode gate decoupling in a band above the array, its bottom plate on the ptap row below
+# The capacitor starts 1.12 um above the row so that its top plate clears the follower cascode gate
+# strap by TopMetal1's 1.64 um.
+decoupling = device("cmim", 2.0, HEIGHT + 1.12, w="100u", l="13.3u")
+vcas1_plate, ground_plate = shapes(decoupling, "tm1")[0], shapes(decoupling, "m5")[0]
+for x in (6.0, 26.0, 46.0, 76.0, 96.0):
+    box("m5", x - 0.3, HEIGHT - 0.39, x + 0.3, ground_plate.bottom)
+    via(x, HEIGHT - 0.39, "m1", "m5")
+path("m3", 0.3, (57.5, 66.0), (57.5, HEIGHT - 0.39))
+via(57.5, HEIGHT - 0.39, "m3", "tm1")
+box("tm1", 56.68, HEIGHT - 1.21, 58.32, vcas1_plate.bottom + 1)
+
+# ring around the band
+device("ptap1", 0, TOP - 0.78, w="%gu" % WIDTH, l="0.78u")
+device("ptap1", 0, HEIGHT, w="0.78u", l="%gu" % (TOP - HEIGHT - 0.78))
+device("ptap1", WIDTH - 0.78, HEIGHT, w="0.78u", l="%gu" % (TOP - HEIGHT - 0.78))
 
 # ports
 for layer, name, x, y in (("m2", "VDD", 20.0, Y_MC2 + 12.7), ("m1", "VSS", 0.39, 35.0), ("m2", "IN", 0.3, Y_IN),

@@ -20,5 +20,6 @@ XMP0 VBP VBP VDD VDD sg13_hv_pmos w=8u l=1u         $ PMOS diode for the cascode
 XMP1 VCAS1 VBP VDD VDD sg13_hv_pmos w=8u l=1u      $ 20 uA into the Q1 cascode reference
 XMD1 VCAS1 VCAS1 Q1REF VSS sg13_hv_nmos w=0.8u l=0.45u  $ same current density as the Q1 cascode
 XQREF Q1REF Q1REF VSS VSS npn13G2 Nx=1            $ one V_BE under the cascode reference
+XCV VCAS1 VSS cap_cmim w=100u l=13.3u             $ 2 pF, so the 125 fC that the cascodes couple in as Q1 leaves saturation moves VCAS1 by under 50 mV
 
 .ends horlux_core

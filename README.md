@@ -77,7 +77,7 @@ Every block is a hand-written ngspice subcircuit in `netlists/`, with the reason
 | feedback | feedback.spice | R_F1 2.5 kOhm with 38 fF, R_F2 185 Ohm with a 120 fF lead | |
 | range_switch | range_switch.spice | sg13_hv series switch, 730 fF switched onto the follower base in the low range | |
 | replica | replica.spice | half-current copy with twice the resistance and half the capacitors, input capacitance behind 100 Ohm | 0.83 mA |
-| horlux_core | horlux_core.spice | the four above and their bias | |
+| horlux_core | horlux_core.spice | the four above and their bias, with 2 pF holding the gate line VCAS1 of both Q1 cascodes | |
 | postamp | postamp.spice | degenerated npn13G2 pair, cascodes, 439 Ohm loads | 1 mA |
 | dcloop | dcloop.spice | divider (k = 0.6) and 3 MHz filter, two-stage OTA with a 48 pF integrator and an 11 kOhm nulling resistor, V-to-I converter, sink mirror with a 2 MHz gate filter | 0.1 mA and the sinks |
 | injector | injector.spice | PMOS unit sources steered between IN and a dump node by 8 um pairs with a 0.72 V gate swing, commands timed together | off in normal operation |
@@ -94,15 +94,15 @@ The level shifters' static current is that of their shared power-up detector: 0.
 
 ![horlux_core layout](doc/horlux_core.png)
 
-`layout/horlux_core.py` places the kit's PCells one at a time and draws every wire, and `make layout` writes `build/layout/horlux_core.gds`. The picture is made from that GDS by `make picture` (`layout/picture.py`). The six Q1 devices stand in one row in the order A R A A R A with a dummy at each end, each with its cascode finger above it, and the six Q2 devices form a second row the same way, each with its folded sink below and its cascode above. R_F1, R_C and R_F2 are three matched units each (one main, two replica in series) with a dummy at both ends. IN enters on the left edge on Metal2 over a grounded shield, and B2 and B2R leave on the right edge as a matched pair. A ptap ring and two ptap rows tie the substrate.
+`layout/horlux_core.py` places the kit's PCells one at a time and draws every wire, and `make layout` writes `build/layout/horlux_core.gds`. The picture is made from that GDS by `make picture` (`layout/picture.py`). The six Q1 devices stand in one row in the order A R A A R A with a dummy at each end, each with its cascode finger above it, and the six Q2 devices form a second row the same way, each with its folded sink below and its cascode above. R_F1, R_C and R_F2 are three matched units each (one main, two replica in series) with a dummy at both ends. IN enters on the left edge on Metal2 over a grounded shield, and B2 and B2R leave on the right edge as a matched pair. The 2 pF capacitor on VCAS1 fills a band above the array, with its top plate on VCAS1 and its bottom plate tied to the ptap row under its edge. A ptap ring around the whole core, that row between the array and the band, and two rows between the device rows tie the substrate.
 
 | Figure | Value |
 |---|---|
-| Size | 107.6 by 72.8 um (7858 um2) |
-| Devices | 57 matched by LVS, with shorted dummies (4 npn13G2, 6 rppd) beside them |
-| Extracted wiring | 368 fF in all, 21 fF on IN, 20 fF on B2 |
+| Size | 107.6 by 89.1 um (9619 um2) |
+| Devices | 59 matched by LVS, with shorted dummies (4 npn13G2, 6 rppd) beside them |
+| Extracted wiring | 381 fF in all, 21 fF on IN, 20 fF on B2 |
 | DRC (kit deck), LVS | zero errors, matched |
-| LU.b, worst distance to a tie | 10.9 um (limit 20 um) |
+| LU.b, worst distance to a tie | 12.3 um (limit 20 um) |
 | Wide-metal spacing | no violation |
 
 `layout/rules.py` measures two of the kit's rules on the built GDS, apart from the kit's deck, and `make layout-rules` (part of `make check`) runs it. Its definitions follow the SG13G2 Layout Rules: LU.b (section 7.2.2) holds every portion of N+ active in PWell within 20 um of a pSD tie in PWell, and the wide-metal rules M1.e, M1.f (section 5.16), Mn.e, Mn.f (section 5.17) and TM2.bR (section 5.25) give 0.22 um beside Metal1 wider than 0.3 um, 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, and 5 um beside TopMetal2 wider than 5 um over a run above 50 um. It exits non-zero on a violation or on a check that cannot run.
