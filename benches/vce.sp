@@ -92,8 +92,10 @@ while run < 7
   end
   if run = 5
     set gate_record = light-pulse
-    * Q1 saturates during the pulse, and its V_CE peaks within 1 ns of the pulse's end
-    set analysis = ( 10p 60n 0 10p )
+    * Q1 saturates during the pulse, and its V_CE peaks within 1 ns of the pulse's end. Steps of 20 ps
+    * instead of 10 ps move Q1's peak by under 1 mV and the record's largest V_CE by under 5 mV at tt
+    * and ss_cold, for half the time.
+    set analysis = ( 20p 60n 0 20p )
     alterparam iavg=0
     alterparam ipp=0
     alterparam pulse=1
