@@ -2,14 +2,14 @@
 
 * nmos reference: a stacked diode pair, so IBIAS itself is the cascode gate
 XMN3 IBIAS IBIAS nref VSS sg13_hv_nmos w=16u l=1u  $ cascode diode, its body effect copies that of the output cascodes
-XMN1 nref nref VSS VSS sg13_hv_nmos w=16u l=2u  $ reference diode, 0.23 V overdrive, 2 um for matching
+XMN1 nref nref VSS VSS sg13_hv_nmos w=64u l=8u  $ reference diode, 16 times the area of a 16u/2u one at the same W/L for a quarter of its mismatch, 0.24 V overdrive
 
 * injector sink
-XMN2 ninj nref VSS VSS sg13_hv_nmos w=16u l=2u  $ copy of XMN1
+XMN2 ninj nref VSS VSS sg13_hv_nmos w=64u l=8u  $ copy of XMN1, sets every injector unit
 XMN4 IB_INJ IBIAS ninj VSS sg13_hv_nmos w=16u l=1u  $ copy of XMN3
 
 * feed of the pmos reference
-XMN5 nfeed nref VSS VSS sg13_hv_nmos w=16u l=2u  $ copy of XMN1
+XMN5 nfeed nref VSS VSS sg13_hv_nmos w=64u l=8u  $ copy of XMN1
 XMN6 pcas IBIAS nfeed VSS sg13_hv_nmos w=16u l=1u  $ copy of XMN3
 
 * pmos reference, the mirror image of the nmos one
