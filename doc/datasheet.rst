@@ -120,7 +120,10 @@ When TEST_EN rises the controller latches RANGE_LO, powers the injector,
 waits 256 clocks, and then runs four rounds of off, level 1, off and level 2,
 32 clocks each. Level 1 is one unit and level 2 two units (10 and 20 uA in
 the high range, 50 and 100 uA in the low range, all ratios of IBIAS), so a
-part in the wrong range returns a figure 6 dB off. The units are steered
+part in the wrong range returns a figure 6 dB off. Every unit copies IBIAS
+through a mirror of 64u/8u devices in the bias block and the injector's own
+PMOS mirror, and the matching of these two mirrors sets how far one part's
+test-mode figure lies from another's. The units are steered
 between IN and a dump node, so their current is settled before each step.
 TEST_MARK is high during each step. At the end the units are steered to the
 dump node and INJ_ON falls one clock later.

@@ -421,3 +421,26 @@ keeps each case with what the simulations show.
        and the second stage drives the converter directly.
      - startup bench ``settle_us`` and ``vos_final_mv`` at every corner
        with 0 and 500 uA.
+
+Faults found by later runs
+--------------------------
+
+A mismatch run of the whole front end at 100 parts a corner and range, outside
+the project, found the case below, and the unit_step bench confirmed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - One part in a hundred misses the 5 % test-mode limit because the
+       bias block's 16u/2u injector mirror spreads the unit step by 1.7 %
+       (one sigma).
+     - high
+     - XMN1, XMN2 and XMN5 at 64u/8u.
+     - rows ``unit_step_high`` and ``unit_step_low``

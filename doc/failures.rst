@@ -117,6 +117,25 @@ Injector leakage after the steering devices shrank
    range, and one mismatch sample read err_low_pct -3.2 %. The steering-gate
    swing is now 0.72 V, which holds the leakage near 40 nA.
 
+Unit step spread by the bias mirror
+   About one part in a hundred read its test-mode transimpedance more than
+   5 % off, which the testmode bench's ten samples could not show. The
+   unit_step bench (``signoff sim signoff/horlux.toml unit_step --corner C``)
+   found the unit step I2 - I1 spread by 1.47 % at one sigma at tt and
+   1.67 % at ff_cold, in both ranges, and the rows read up to 5.55 % (tt)
+   and 5.98 % (ff_cold) in the low range. A deck of the same 100 parts at
+   tt that also printed each part's IB_INJ, run outside CI, showed IB_INJ
+   spread by 1.44 % and the step following it with a correlation of 0.99.
+   IB_INJ is XMN1's current copied by XMN2, both 16u/2u (32 um2) at
+   0.23 V of overdrive. XMN1, XMN2 and XMN5 are now 64u/8u, the same W/L
+   at 16 times the area. IB_INJ's spread fell to 0.36 % and the unit
+   step's to 0.41 % (high) and 0.40 % (low) at tt and 0.47 % and 0.45 % at
+   ff_cold. The rows now read -0.97 to 1.52 % and -0.10 to 2.28 % at tt,
+   and -1.04 to 1.77 % and -0.44 to 2.25 % at ff_cold. An operating point
+   of the bias block and injector at the front end's levels, outside CI,
+   moved IB_CORE, IB_POST, IB_DC and IB_INJ by under 0.03 % at tt,
+   ss_cold and ff_hot.
+
 Benches and measurements
 ------------------------
 
@@ -277,6 +296,14 @@ Length of the testmode bench
    whole sign-off past 30 minutes. With 40 ps steps a run takes about 45 s,
    the transimpedance moves by under 0.01 % and the step-derived bandwidth
    by under 1 %.
+
+Nominal unit-step deck with KLU
+   With KLU the unit_step bench's deck of the single nominal part found no
+   operating point at ff_cold once UNIT2 was high. Gmin stepping, source
+   stepping and the transient fallback all failed at the injector's rail
+   diode XQR. The default solver converged at every state at tt, ss_cold,
+   ff_cold and ff_hot, so only the deck of 100 parts, which runs three times
+   faster with KLU, keeps it.
 
 Model
 -----

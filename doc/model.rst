@@ -90,7 +90,9 @@ run folder. Each parameter comes from one run of the transistors:
        -30 dBc input where the transistors' is
    * - inj_gain
      - test-mode steps of one and two units, through the tester procedure,
-       against the 10 MHz transimpedance
+       against the 10 MHz transimpedance, on the nominal part (the spread
+       of the unit step between parts is held by the unit_step bench, not
+       modelled)
    * - v_in, v_cm
      - operating point
 

@@ -150,6 +150,10 @@ Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim 
 
 The two errors differ by 0.87 % and 1.11 %. The test-mode transimpedances of the two schedules agree within 0.16 %, so the 16 ns windows do not bias the sampled bench. The difference lies in the references: photodiode steps of 50 and 100 uA read 0.7 to 1.3 % above the small-signal 10 MHz magnitude, which stays within 0.5 % from 80 kHz to 100 MHz (ff_cold, an ac scan of the schematic with 150 uA of light, run outside CI).
 
+Ten samples cannot show a part in a hundred, so the command bench `unit_step` (`horlux/unit_step.py`) holds 100 parts at tt and ff_cold (rows unit_step_high and unit_step_low). It wires the bias block and the injector as the analog top does, with IBIAS at 20 uA, INJ_ON high, and IN, IB_CORE, IB_POST and IB_DC held at the levels that an operating point of the whole front end gives them in each range. The unit step is I2 - I1, the DC current into IN at level 2 less that at level 1. One deck runs the nominal part, and one holds 100 copies of the pair under the kit's mismatch sections with a fixed seed, which draw every device of every copy apart. The testmode deck and its post script give the nominal part's err_high_pct and err_low_pct. Each row judges that error plus the mean less and plus three sigma of the parts' deviation from the nominal step, within ±5 %. The bench also prints the nominal step, the mean and sigma of the deviation, the least and the greatest part, and the nominal part's four bias currents. Signoff's own sampled rows (samples = 100 with statistic 3sigma) would run the command once for each part, reading the kit and simulating the front end anew each time, and could not add the nominal error. Single runs (`signoff sim signoff/horlux.toml unit_step --corner tt` and `--corner ff_cold`) took 160 to 185 s of CPU time, about 90 s of it in the deck of 100 parts and 55 to 75 s in the testmode deck.
+
+Every unit copies IB_INJ, which the bias block mirrors from IBIAS through XMN1 and XMN2. These and XMN5, which feeds the other outputs, are 64u/8u, so that in those runs the unit step of a part matches to 0.40 to 0.47 % at one sigma.
+
 ## Model
 
 `model/horlux.va` is a continuous-time Verilog-A model of the front end, compiled by OpenVAF (`make model`): the transimpedance of each range, two poles, the white input noise current and the noise current that rises with frequency across the input capacitance, tanh compression, and the injector's gain. The command bench `model` fits it at every corner from runs of the front end with the extracted core (`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`), runs the fitted model in ngspice, and prints its high-range bandwidth error against the transistors (row model_bw), the dynamic range (stretch row dyn_range) and every fitted figure. Rows of the project's own hold the fitted transimpedances and the fitted high-range bandwidth to the specification's limits, so a circuit fault that moves the transimpedance fails a row of the model. `doc/model.rst` describes the parameters, the fit and the long records.
