@@ -425,8 +425,8 @@ keeps each case with what the simulations show.
 Faults found by later runs
 --------------------------
 
-A mismatch run of the whole front end at 100 parts a corner and range, outside
-the project, found the case below, and the unit_step bench confirmed it.
+Runs of the built front end found the cases below. Each is now shown by the
+bench that the table names.
 
 .. list-table::
    :header-rows: 1
@@ -444,3 +444,10 @@ the project, found the case below, and the unit_step bench confirmed it.
      - high
      - XMN1, XMN2 and XMN5 at 64u/8u.
      - rows ``unit_step_high`` and ``unit_step_low``
+   * - V1
+     - A 40 ns pulse of 500 uA from dark in the high range: as Q1 leaves
+       saturation, the cascodes' gate capacitance lifts VCAS1 by 0.8 V and
+       Q1's V_CE reaches 1.65 V (ss_cold).
+     - high
+     - 2 pF MIM from VCAS1 to VSS in the drawn core.
+     - vce bench, record light-pulse, row ``vce_max``

@@ -1,12 +1,3 @@
-"""The injector's unit step under mismatch, held with the nominal part's test-mode error.
-
-The bias block and the injector are wired as XBIAS and XINJ are in the analog top, with IN
-and the bias outputs held at the front end's own operating levels. The unit step is I2 - I1,
-the DC current into IN at level 2 less that at level 1. For each range the bench prints,
-under one name, the nominal part's test-mode error plus the mean less and plus three sigma
-of PARTS parts' deviation from the nominal step, all parts drawn in one deck.
-"""
-
 import argparse
 import math
 import os
@@ -341,7 +332,8 @@ def measure(folder, header, netlist, parts=PARTS):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m horlux.unit_step", description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(prog="python3 -m horlux.unit_step",
+                                     description="The injector's unit step over mismatch parts, with the nominal part's test-mode error.")
     parser.add_argument("--parts", type=int, default=PARTS, help="mismatch copies in the parts deck")
     args = parser.parse_args(argv)
 

@@ -205,7 +205,7 @@ Each fault is a patch that signoff applies to a copy of the project, and each mu
 | range_switch_inverted | the core's range input wired to the level shifter's inverted output | row z_high (ac bench) |
 | rf1_short | every R_F1 unit drawn and netlisted 7.45 um long instead of 9.45 um, in the core's schematic and layout script | row fit_z_high (model bench) |
 | abort_only_in_steps | the sequencer takes the abort only while a unit is on | row ctrl_bench (ctrl bench) |
-| ties_out_of_reach | the substrate ring and tie rows drawn 200 um away from the core | `make layout-rules` (`signoff/horlux_core.toml`) |
+| tie_row_left_out | the substrate tie row between the follower sinks and their cascodes left out of the core's script | `make layout-rules` (`signoff/horlux_core.toml`) |
 
 ## Level shifter
 
