@@ -23,7 +23,10 @@ save outp outn @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids]
 * does not converge at ss_cold.
 * The record ends at 300 us, nearly twice the latest settling (159 us, ss_hot with 500 uA). Against a
 * 500 us record settle_us moved by under 0.02 us and vos_final_mv by under 0.01 mV, at ss_hot and ff_hot.
-tran 10n 300u 0 20n uic
+* A print step of 5 ns sets the first steps smaller. With 10 ns the run at ff_hot with 500 uA stopped on a
+* time step too small at 0.79 us, in the injector's dump diode, which the light reaches through the steering
+* devices before VDD is up. Print steps of 4 and 6 ns, and a 15 ns step limit, gave the same figures.
+tran 5n 300u 0 20n uic
 let vdiff = v(outp) - v(outn)
 meas tran vos_final avg vdiff from=280u to=300u
 meas tran sink_final avg @n.xafe.xtop.xdc.xms.nsg13_hv_nmos[ids] from=280u to=300u

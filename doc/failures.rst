@@ -307,6 +307,18 @@ Repeated times in the system records
    45 steps shorter than that near breakpoints printed as the time before
    them. The bench sets numdgt to 15.
 
+Start-up with light at ff_hot
+   With the bias block's 64u/8u mirror and the 2 pF on VCAS1 together (either
+   alone passed), the startup run at ff_hot with 500 uA stopped on a time
+   step too small at 0.79 us, naming the injector's dump diode XQD. Saved
+   nodes of that run show VDD at 0.57 V, IN at 0.93 V with the light and no
+   core current, and the steering devices, whose gates sit near 0.33 V
+   before the level shifters are supplied, passing it to the dump node at
+   0.58 V with 2.1 uA in XQD. The same deck passed with print steps of 4, 5
+   and 6 ns, and with a 10 or 15 ns step limit, all with the same final sink
+   current, so the failure lies in the solver's step sequence. The bench now
+   takes a 5 ns print step, which costs no more CPU time.
+
 Length of the testmode bench
    The testmode bench took 72 to 101 s a run with 20 ps steps, which put a
    whole sign-off past 30 minutes. With 40 ps steps a run takes about 45 s,
