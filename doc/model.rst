@@ -214,10 +214,10 @@ The model's transimpedance at 10 MHz agrees with the transistors' within
 0.001 dB, because the fit takes z_high and z_low at that frequency. The low
 range's -30 dBc input lies above 500 uA at both corners, so the bound sets
 the dynamic range. The stretch row ``dyn_range`` is not met at tt or ff_hot.
-From the high-range input noise of the model in the last CI run (197.3 to
-218.3 nA), the bound gives 64.6 dB at tt, 65.1 dB at ss_cold, 64.4 dB at
-ss_hot, 64.7 dB at ff_cold and 64.2 dB at ff_hot, so the row is expected to
-be met at ss_cold alone. An input noise of 180 nA would give 65.9 dB.
+In the CI run, with the model's high-range input noise at 197.0 to
+217.9 nA, dr_db reads 64.6 dB at tt, 65.1 dB at ss_cold, 64.5 dB at ss_hot,
+64.7 dB at ff_cold and 64.2 dB at ff_hot, so the row is met at ss_cold
+alone. An input noise of 180 nA would give 65.9 dB.
 
 The rising term fits to zero where the white part dominates to 600 MHz
 (R_F2 in the low range, and the high range at ff_cold in the last CI run).

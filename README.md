@@ -21,49 +21,54 @@ The table gives the typical figure and the worst one over the five corners (tt, 
 
 | Row | Limit | tt | Worst, at | Bench | Source |
 |---|---|---|---|---|---|
-| bw_high | >= 600 MHz (900 stretch) | 1252 MHz | 1075 MHz, ss_cold | ac | extracted core |
+| bw_high | >= 600 MHz (900 stretch) | 1238 MHz | 1062 MHz, ss_cold | ac | extracted core |
 | z_high (10 MHz, and 300 kHz to 100 MHz) | 68 to 72 dBOhm | 69.97 to 70.15 dBOhm | 71.17 dBOhm, ss_cold (least 68.84, ff_hot) | ac | extracted core |
 | z_low (10 MHz, and 300 kHz to 100 MHz) | 48 to 52 dBOhm | 49.83 to 49.88 dBOhm | 48.68 dBOhm, ff_cold (greatest 51.07, ss_hot) | ac | extracted core |
 | lowcut | <= 30 kHz | 9.2 kHz, 12.5 kHz at 500 uA | 18.0 kHz, ff_cold at 500 uA | ac | extracted core |
-| noise_in (high range, no light) | <= 350 nA | 207 nA | 217 nA, ff_hot | noise | extracted core |
+| noise_in (high range, no light) | <= 350 nA | 206 nA | 217 nA, ff_hot | noise | extracted core |
 | thd_low | <= -30 dBc | -38.3 dBc | -36.0 dBc, ff_hot | thd | extracted core |
-| offset | +-15 mV, 20 samples | -3.1 to 5.4 mV | 5.5 mV, ss_hot at 500 uA (least -3.4) | offset | extracted core |
-| testmode_high | +-5 %, 10 samples | -0.8 to 2.8 % | 3.3 %, ff_cold | testmode | extracted core |
-| testmode_low | +-5 %, 10 samples | 0.0 to 3.4 % | 3.7 %, ff_cold | testmode | extracted core |
+| offset | +-15 mV, 20 samples | -2.8 to 3.6 mV | 3.8 mV, ff_hot at 500 uA (least -3.0) | offset | extracted core |
+| testmode_high | +-5 %, 10 samples | -0.3 to 0.8 % | 1.3 %, ss_cold | testmode | extracted core |
+| testmode_low | +-5 %, 10 samples | 0.5 to 1.5 % | 1.5 %, tt | testmode | extracted core |
 | supply | <= 9 mA at 3.3 V, 27 C | 3.73 mA | 3.86 mA, ff process (ff_cold at 3.3 V, 27 C) | supply | extracted core |
-| vce_max | <= 1.5 V | 1.36 V | 1.43 V, ff_hot | vce | extracted core |
-| pm_high | >= 45 deg | 57.0 deg | 53.7 deg, ff_hot | loops | extracted core |
-| pm_low | >= 45 deg | 67.1 deg | 58.5 deg, ff_hot | loops | extracted core |
-| pm_rep_high | >= 45 deg | 59.9 deg | 54.1 deg, ff_hot | loops | extracted core |
-| pm_rep_low | >= 45 deg | 64.6 deg | 52.3 deg, ff_hot | loops | extracted core |
+| vce_max | <= 1.5 V | 1.39 V | 1.47 V, ff_hot | vce | extracted core |
+| pm_high | >= 45 deg | 56.9 deg | 53.0 deg, ff_hot | loops | extracted core |
+| pm_low | >= 45 deg | 68.5 deg | 58.0 deg, ff_hot | loops | extracted core |
+| pm_rep_high | >= 45 deg | 60.3 deg | 54.2 deg, ff_hot | loops | extracted core |
+| pm_rep_low | >= 45 deg | 65.0 deg | 51.7 deg, ff_hot | loops | extracted core |
 | pm_dc | >= 45 deg | 88.9 deg, 90.2 at 500 uA | 88.6 deg, ff_cold | loops | extracted core |
 | startup (high range) | <= 500 us | 43 us, 125 us at 500 uA | 159 us, ss_hot at 500 uA | startup | extracted core |
 | function | >= 20 mV | 31.3 mV | 27.4 mV, ff_hot | link | extracted core |
 | function_tt | >= 20 mV, tt only | 31.1 mV (high range, 20 uA p-p), 45.7 mV (low range, 300 uA p-p) | | system | extracted core |
-| bw_low (own) | >= 600 MHz | 1619 MHz | 1338 MHz, ss_hot | ac | extracted core |
+| bw_low (own) | >= 600 MHz | 1614 MHz | 1332 MHz, ss_hot | ac | extracted core |
 | flat_high (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.19 dB | 0.22 dB, ff_cold | ac | extracted core |
 | flat_low (own) | <= 0.3 dB from ten times the low corner to 100 MHz | 0.05 dB | 0.06 dB, ss_hot | ac | extracted core |
 | function_low (own) | >= 20 mV, 200 uA p-p on 300 uA, low range | 30.8 mV | 27.0 mV, ff_cold | link | extracted core |
 | startup_final (own) | +-15 mV at the end of start-up | -0.14 to 0.09 mV | -0.18 mV, ff_hot | startup | extracted core |
 | dc_reset_gain (own) | <= -10 dB with RST_N low | -43.0 dB | -39.1 dB, ss_hot | loops | extracted core |
-| testmode_bw_high (own) | +-15 %, 10 samples | 2.9 to 7.9 % | 13.3 %, ff_cold | testmode | extracted core |
-| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.13 % | -0.65 %, ff_hot | system | extracted core |
-| model_bw (model) | +-10 % | 0.88 % | 3.81 %, ff_cold | model | model |
-| dyn_range (model, stretch) | >= 65 dB | 68.8 dB | 67.7 dB, ff_hot | model | model |
+| testmode_bw_high (own) | +-15 %, 10 samples | 4.2 to 9.8 % | 14.3 %, ff_cold | testmode | extracted core |
+| testmode_system (own) | +-5 %, tt, ss_cold, ff_hot | -0.24 % | -0.95 %, ff_hot | system | extracted core |
+| unit_step_high (own) | +-5 %, 100 parts, tt and ff_cold | -0.97 to 1.52 % | 1.77 %, ff_cold | unit_step | bias and injector schematics, extracted core |
+| unit_step_low (own) | +-5 %, 100 parts, tt and ff_cold | -0.10 to 2.28 % | 2.28 %, tt | unit_step | bias and injector schematics, extracted core |
+| gate_max (own) | <= 3.3 V | 3.74 V | 3.85 V, ff_cold (open) | vce | extracted core |
+| gate_max_system (own) | <= 3.3 V, tt, ss_cold, ff_hot | 3.52 V | 3.83 V, ff_hot (open) | system | extracted core |
+| model_bw (model) | +-10 % | 1.43 % | 2.69 %, ff_cold | model | model |
+| dyn_range (model, stretch) | >= 65 dB | 64.6 dB | 64.2 dB, ff_hot (unmet, stretch) | model | model |
 | ctrl_bench (RTL) | 0 failures | 0 | | ctrl | RTL |
 | ctrl_reset (RTL) | 0 unknown outputs | 0 | | ctrl | RTL |
 | ctrl_setup (routed) | >= 0 ns at slow and fast | 5.28 ns | | ctrl_flow | routed |
 | ctrl_hold (routed) | >= 0 ns at slow and fast | 0.130 ns | | ctrl_flow | routed |
 | ctrl_route (routed) | 0 violations | 0 | | ctrl_flow | routed |
-| fit_z_high (own, model) | 68 to 72 dBOhm | 69.98 dBOhm | 68.85 dBOhm, ff_hot (greatest 71.01, ss_cold) | model | model |
+| fit_z_high (own, model) | 68 to 72 dBOhm | 69.98 dBOhm | 68.85 dBOhm, ff_hot (greatest 71.02, ss_cold) | model | model |
 | fit_z_low (own, model) | 48 to 52 dBOhm | 49.85 dBOhm | 48.69 dBOhm, ff_cold (greatest 51.04, ss_hot) | model | model |
-| fit_bw_high (own, model) | >= 600 MHz | 1266 MHz | 1084 MHz, ss_hot | model | model |
+| fit_bw_high (own, model) | >= 600 MHz | 1258 MHz | 1075 MHz, ss_hot | model | model |
+| model_z (own, model) | +-0.2 dB against the transistors | 0.0001 dB | 0.0003 dB, ss_hot | model | model |
 
 The input noise (noise_in) is taken with no light. The DC loop's sink adds noise that rises with the average photocurrent it carries, so with 500 uA of light the front end's input noise is far above this figure. The start-up time (startup) is that of the high range. Started in the low range, the front end settles more slowly, because the DC loop's low corner is lower there, and that case is not in this figure.
 
-The drawn core is signed off on its own by `signoff run signoff/horlux_core.toml` in the same CI run (SIGNOFF PASS). Its row bw_core (the core's -3 dB bandwidth from the photodiode to B2 - B2R, at least 1500 MHz, the plan's budget for the front stage) reads 1974 MHz at tt, 1582 MHz at ss_cold and 2611 MHz at ff_hot on the extracted layout.
+The drawn core is signed off on its own by `signoff run signoff/horlux_core.toml` in the same CI run (SIGNOFF PASS). Its row bw_core (the core's -3 dB bandwidth from the photodiode to B2 - B2R, at least 1500 MHz, the plan's budget for the front stage) reads 1946 MHz at tt, 1560 MHz at ss_cold and 2574 MHz at ff_hot on the extracted layout.
 
-Every row is met in this run, and `signoff run signoff/horlux.toml` ends SIGNOFF PASS. `signoff/pending`, which CI prints, holds one item of the project's own that no row judges: rail-to-rail sg13_hv gates see VDD, up to 3.6 V, where the SG13G2 Process Specification (sections 2.4 to 2.6) allows at most 3.3 V between gate and source (see Level shifter).
+Every row of the specification is met in this run. The project's own rows gate_max and gate_max_system, which hold the kit's gate rating, are not, so `signoff run signoff/horlux.toml` ends SIGNOFF OPEN with those two rows in `signoff/pending`, which CI prints. Rail-to-rail sg13_hv gates see VDD, up to 3.6 V, where the SG13G2 Process Specification (sections 2.4 to 2.6) allows at most 3.3 V between gate and source (see Level shifter). The stretch row dyn_range reads 64.2 to 65.1 dB against its 65 dB goal and gates nothing.
 
 ## Input transistor current
 
@@ -133,15 +138,15 @@ The testmode bench steps every 16 ns and holds the test-mode transimpedance to t
 
 | Corner | bw_pd_high_mhz | bw_high_mhz (step) | bw_high_error_pct | err_high_pct | err_low_pct |
 |---|---|---|---|---|---|
-| tt | 1231 to 1262 | 1282 to 1347 | 2.9 to 7.9 | -0.8 to 2.8 | 0.0 to 3.4 |
-| ss_cold | 1055 to 1084 | 1079 to 1152 | 1.1 to 9.2 | -0.5 to 3.2 | -0.5 to 3.1 |
-| ss_hot | 1074 to 1105 | 1071 to 1114 | -2.1 to 2.5 | -0.5 to 2.5 | -0.3 to 2.7 |
-| ff_cold | 1387 to 1417 | 1460 to 1579 | 4.2 to 13.3 | -0.8 to 3.3 | -0.3 to 3.7 |
-| ff_hot | 1464 to 1501 | 1531 to 1635 | 2.0 to 9.9 | -0.6 to 2.7 | -0.3 to 2.8 |
+| tt | 1219 to 1245 | 1279 to 1352 | 4.2 to 9.8 | -0.3 to 0.8 | 0.5 to 1.5 |
+| ss_cold | 1046 to 1068 | 1080 to 1143 | 2.9 to 7.9 | 0.0 to 1.3 | 0.1 to 1.1 |
+| ss_hot | 1062 to 1086 | 1057 to 1109 | -1.3 to 3.0 | 0.1 to 1.1 | 0.2 to 1.1 |
+| ff_cold | 1377 to 1403 | 1474 to 1598 | 6.4 to 14.3 | -0.3 to 0.9 | 0.2 to 1.3 |
+| ff_hot | 1451 to 1482 | 1506 to 1638 | 3.1 to 11.1 | -0.2 to 0.8 | 0.0 to 0.9 |
 
 The step reads fast at ff because the steered current still overshoots by about 14 % (8 % at the output). The steering commands are timed together, which cut the charge dip ahead of each step from 6 mV to 1.1 mV at tt.
 
-The system bench powers the front end up with 150 uA of light, plays a PRBS7 burst in each range (20 uA p-p in the high range, 300 uA p-p in the low range), runs the controller's own 320 ns sequence in the low range, and before it plays photodiode steps of the same levels on the same schedule, so the tester holds the test path against the photodiode in one run (row testmode_system). In the CI run the error is -0.13 % at tt (313.5 against 313.9 Ohm), -0.03 % at ss_cold and -0.65 % at ff_hot. The controller in this run powers the injector down one clock after the units (the abort flop's design), and the bench gives the controller one clock pulse during reset so that its co-simulated registers see RST_N low.
+The system bench powers the front end up with 150 uA of light, plays a PRBS7 burst in each range (20 uA p-p in the high range, 300 uA p-p in the low range), runs the controller's own 320 ns sequence in the low range, and before it plays photodiode steps of the same levels on the same schedule, so the tester holds the test path against the photodiode in one run (row testmode_system). In the CI run the error is -0.24 % at tt (313.5 against 314.2 Ohm), -0.06 % at ss_cold and -0.95 % at ff_hot. The controller in this run powers the injector down one clock after the units (the abort flop's design), and the bench gives the controller one clock pulse during reset so that its co-simulated registers see RST_N low.
 
 Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim signoff/horlux.toml testmode --corner C --samples 0` and `signoff sim signoff/horlux.toml system --corner C`), on the circuit of the CI run before the controller's abort flop, except the testmode bench's step limit (20 ps then, 40 ps now, which moves err_low_pct by under 0.01 %), and with the system bench's earlier schedule (clock from 115 us, 5 ns step limit, 300 uA p-p in both bursts):
 
@@ -152,9 +157,14 @@ Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim 
 
 The two errors differ by 0.87 % and 1.11 %. The test-mode transimpedances of the two schedules agree within 0.16 %, so the 16 ns windows do not bias the sampled bench. The difference lies in the references: photodiode steps of 50 and 100 uA read 0.7 to 1.3 % above the small-signal 10 MHz magnitude, which stays within 0.5 % from 80 kHz to 100 MHz (ff_cold, an ac scan of the schematic with 150 uA of light, run outside CI).
 
-Ten samples cannot show a part in a hundred, so the command bench `unit_step` (`horlux/unit_step.py`) holds 100 parts at tt and ff_cold (rows unit_step_high and unit_step_low). It wires the bias block and the injector as the analog top does, with IBIAS at 20 uA, INJ_ON high, and IN, IB_CORE, IB_POST and IB_DC held at the levels that an operating point of the whole front end gives them in each range. The unit step is I2 - I1, the DC current into IN at level 2 less that at level 1. One deck runs the nominal part, and one holds 100 copies of the pair under the kit's mismatch sections with a fixed seed, which draw every device of every copy apart. The testmode deck and its post script give the nominal part's err_high_pct and err_low_pct. Each row judges that error plus the mean less and plus three sigma of the parts' deviation from the nominal step, within ±5 %. The bench also prints the nominal step, the mean and sigma of the deviation, the least and the greatest part, and the nominal part's four bias currents. Signoff's own sampled rows (samples = 100 with statistic 3sigma) would run the command once for each part, reading the kit and simulating the front end anew each time, and could not add the nominal error. Single runs (`signoff sim signoff/horlux.toml unit_step --corner tt` and `--corner ff_cold`) took 160 to 185 s of CPU time, about 90 s of it in the deck of 100 parts and 55 to 75 s in the testmode deck.
+Ten samples cannot show a part in a hundred, so the command bench `unit_step` (`horlux/unit_step.py`) holds 100 parts at tt and ff_cold (rows unit_step_high and unit_step_low). It wires the bias block and the injector as the analog top does, with IBIAS at 20 uA, INJ_ON high, and IN, IB_CORE, IB_POST and IB_DC held at the levels that an operating point of the whole front end gives them in each range. The unit step is I2 - I1, the DC current into IN at level 2 less that at level 1. One deck runs the nominal part, and one holds 100 copies of the pair under the kit's mismatch sections with a fixed seed, which draw every device of every copy apart. The testmode deck and its post script give the nominal part's err_high_pct and err_low_pct. Each row judges that error plus the mean less and plus three sigma of the parts' deviation from the nominal step, within ±5 %. The bench also prints the nominal step, the mean and sigma of the deviation, the least and the greatest part, and the nominal part's four bias currents. Signoff's own sampled rows (samples = 100 with statistic 3sigma) would run the command once for each part, reading the kit and simulating the front end anew each time, and could not add the nominal error. In the CI run it took 152 s of CPU time at tt and 172 s at ff_cold, about 90 s of each in the deck of 100 parts and most of the rest in the testmode deck:
 
-Every unit copies IB_INJ, which the bias block mirrors from IBIAS through XMN1 and XMN2. These and XMN5, which feeds the other outputs, are 64u/8u, so that in those runs the unit step of a part matches to 0.40 to 0.47 % at one sigma.
+| Corner | Nominal step, high and low | Sigma of the parts, high and low | Nominal test-mode error, high and low | unit_step_high | unit_step_low |
+|---|---|---|---|---|---|
+| tt | 10.005 and 50.014 uA | 0.41 and 0.40 % | 0.29 and 1.10 % | -0.97 to 1.52 % | -0.10 to 2.28 % |
+| ff_cold | 10.005 and 50.023 uA | 0.47 and 0.45 % | 0.38 and 0.92 % | -1.04 to 1.77 % | -0.43 to 2.25 % |
+
+Every unit copies IB_INJ, which the bias block mirrors from IBIAS through XMN1 and XMN2. These and XMN5, which feeds the other outputs, are 64u/8u, the same W/L as a 16u/2u pair at 16 times the area, which sets the sigmas above.
 
 ## Model
 
@@ -164,19 +174,21 @@ In the CI run the model bench gave, on the extracted core:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| fit_z_high_dbohm, fit_z_low_dbohm | 69.98, 49.85 | 71.01, 50.54 | 70.67, 51.04 | 69.26, 48.69 | 68.85, 49.08 |
-| bw_high_mhz (transistors), model_bw_high_mhz | 1255, 1266 | 1076, 1094 | 1096, 1083 | 1412, 1465 | 1494, 1528 |
-| bw_error_pct (row model_bw, +-10 %) | 0.88 | 1.67 | -1.24 | 3.81 | 2.24 |
-| fit_f0_high_mhz, fit_q_high | 1168, 0.79 | 1004, 0.79 | 919, 0.89 | 1489, 0.72 | 1372, 0.83 |
-| fit_i_white_pa, fit_i_f2_pa_per_ghz (high range) | 8.34, 3.93 | 7.89, 4.23 | 8.24, 7.38 | 8.39, 0 | 8.80, 3.54 |
-| in_rms_na (transistors), model_in_high_rms_na | 207.0, 207.7 | 196.7, 197.3 | 211.2, 211.9 | 205.5, 206.1 | 217.7, 218.3 |
+| z_high_dbohm, z_low_dbohm (transistors) | 69.98, 49.85 | 71.02, 50.54 | 70.68, 51.04 | 69.26, 48.69 | 68.85, 49.08 |
+| model_z_high_dbohm, model_z_low_dbohm | 69.98, 49.85 | 71.02, 50.54 | 70.68, 51.04 | 69.26, 48.69 | 68.85, 49.08 |
+| z_error_db (row model_z, +-0.2 dB) | 0.0001 | 0.0001 | 0.0003 | -0.0000 | 0.0001 |
+| bw_high_mhz (transistors), model_bw_high_mhz | 1240, 1258 | 1064, 1086 | 1081, 1075 | 1398, 1436 | 1477, 1497 |
+| bw_error_pct (row model_bw, +-10 %) | 1.43 | 2.10 | -0.55 | 2.69 | 1.35 |
+| fit_f0_high_mhz, fit_q_high | 1170, 0.79 | 1005, 0.79 | 920, 0.88 | 1490, 0.71 | 1372, 0.81 |
+| fit_i_white_pa, fit_i_f2_pa_per_ghz (high range) | 8.32, 4.05 | 7.87, 4.35 | 8.22, 7.48 | 8.37, 0 | 8.78, 3.66 |
+| in_rms_na (transistors), model_in_high_rms_na | 206.7, 207.3 | 196.3, 197.0 | 211.0, 211.6 | 205.1, 205.7 | 217.3, 217.9 |
 | fit_vsat_high_mv, fit_vsat_low_mv | 625, 387 | 675, 436 | 666, 466 | 563, 327 | 564, 331 |
 | i30_high_ua, i30_low_ua (-30 dBc input, peak) | 128, 805 | 123, 839 | 126, 845 | 125, 779 | 132, 752 |
-| fit_inj_gain, fit_inj_gain_low | 1.003, 1.011 | 1.007, 1.007 | 1.006, 1.007 | 1.004, 1.009 | 1.004, 1.008 |
-| dr_db (stretch row dyn_range, >= 65 dB) | 68.8 | 69.6 | 69.0 | 68.5 | 67.7 |
-| dr_high_db, dr_low_db | 52.8, 58.9 | 52.9, 60.3 | 52.5, 59.2 | 52.7, 59.1 | 52.6, 57.6 |
+| fit_inj_gain, fit_inj_gain_low | 1.003, 1.011 | 1.007, 1.007 | 1.006, 1.008 | 1.004, 1.009 | 1.004, 1.008 |
+| dr_db (stretch row dyn_range, >= 65 dB) | 64.6 | 65.1 | 64.5 | 64.7 | 64.2 |
+| dr_high_db, dr_low_db | 52.8, 54.8 | 52.9, 55.8 | 52.5, 54.7 | 52.7, 55.2 | 52.6, 54.0 |
 
-dr_db takes every input as rms: the low range's largest 50 MHz sine at -30 dBc over the high range's input noise from 100 kHz to 600 MHz. The noise fit keeps the band's power, so the DC loop's noise below 2 MHz raises the white term rather than being lost.
+dr_db takes every input as rms: the low range's largest 50 MHz sine, at the model's -30 dBc input or 500 uA peak, whichever is smaller (dr_input_ua, 500 uA at every corner in the CI run), over the high range's input noise from 100 kHz to 600 MHz. A photocurrent cannot fall below zero, so a sine of 500 uA peak already needs all the average light that the DC loop sinks. The noise fit keeps the band's power, so the DC loop's noise below 2 MHz raises the white term rather than being lost.
 
 `make model-thd` and `make model-prbs` run long records on the model fitted at tt (`make model-fit`). They were run once outside CI, on the fit of the committed model bench. The model's -30 dBc input is 128 uA peak in the high range and 805 uA peak in the low range, and at 1.0 mA p-p in the low range it gives -37.8 dBc against -38.3 dBc from the thd bench. The model's THD is not valid past its -30 dBc input, where the transistors distort more (-18.4 against -26.9 dBc at 995 uA peak in the low range). PRBS11 at 1 Gb/s gives a least sampled output of 31.5 mV in the high range (20 uA p-p) and 31.0 mV in the low range (200 uA p-p), against 31.3 and 30.8 mV from the link bench on the transistors at tt. The model's noise is silent in a transient, so its eye is noiseless.
 
@@ -258,19 +270,19 @@ The project needs the `signoff` tool, ngspice, Icarus Verilog, KLayout's Python 
 | `make plots` | remakes the datasheet's plots in `doc/plots/` from fresh runs |
 | `make results` | writes the datasheet's result table `doc/results.rst` from the last `make signoff` |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1539 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF PASS (spec 1328 s, faults 140 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, which is the budget that keeps the run within 30 minutes:
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1755 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF OPEN on the two gate-voltage rows of `signoff/pending` (spec 1528 s, faults 148 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, 10765 s in all in that run:
 
 | Bench | Runs | CPU time | Bench | Runs | CPU time |
 |---|---|---|---|---|---|
-| testmode | 50 | 2441 s | link | 10 | 552 s |
-| vce | 5 | 2192 s | thd | 10 | 499 s |
-| offset | 200 | 1200 s | loops | 15 | 407 s |
-| startup | 10 | 949 s | model | 5 | 234 s |
-| system | 3 | 736 s | ac | 15 | 77 s |
-| supply | 5 | 44 s | ctrl | 1 | 38 s |
-| noise | 5 | 21 s | ctrl_flow | 1 | 69 s (wall, one core) |
+| testmode | 50 | 3076 s | link | 10 | 651 s |
+| vce | 5 | 2341 s | loops | 15 | 459 s |
+| offset | 200 | 1244 s | thd | 10 | 342 s |
+| system | 3 | 999 s | unit_step | 2 | 325 s |
+| startup | 10 | 832 s | model | 5 | 276 s |
+| ac | 15 | 95 s | supply | 5 | 66 s |
+| ctrl | 1 | 37 s | noise | 5 | 22 s |
 
-A vce run (433 to 444 s) and a system run (241 to 249 s) are the longest single runs. Runs start in the order of the rows, so the project's row testmode_system comes first among its own rows, and its two system runs still end the spec check about 140 s after the others. Before the system bench was shortened, a whole run on a clean clone took 1854 s, with its system runs at 401 to 420 s and most other benches' CPU time 7 to 25 % above the figures here for the same simulations, so the machine's speed alone moves the whole run by a tenth or more. The planted faults rerun their rows at every corner, and rf1_short reruns the model bench five times.
+A vce run (458 to 480 s) and a system run (324 to 340 s) are the longest single runs. Runs start in the order of the rows, so the project's row testmode_system comes first among its own rows. The testmode and system benches took 26 % and 36 % more CPU time than in an earlier whole run with the same number of runs (2441 and 736 s), and the whole run kept 45 s within 30 minutes. The planted faults rerun their rows at every corner, and rf1_short reruns the model bench five times.
 
 ## Documents
 
