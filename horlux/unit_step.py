@@ -11,7 +11,7 @@ import tomllib
 from pathlib import Path
 
 from horlux import spice
-from horlux.model_bench import environment, top_level
+from horlux.model_bench import environment, top_level, transistor_deck
 from horlux.records import RecordError, print_figure, read_table, run_post
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -139,43 +139,17 @@ def states(vdd):
 
 
 def front_end_deck(header, netlist, cells):
-    harness = (ROOT / "benches" / "harness.spice").read_text()
-    analyses = []
+    analyses = ["IPD 0 PDK dc 0", "VINJ INJ_S 0 {vddd}", "VU1 U1_S 0 {vddd}", "VU2 U2_S 0 0", "",
+                ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
     for name in RANGES:
         if name == "low":
-            analyses.append("alterparam lo=1\nreset")
-        analyses.append(f"""op
-let in_level = v(in)
-let ib_core_level = v(xafe.xtop.ib_core)
-let ib_post_level = v(xafe.xtop.ib_post)
-let ib_dc_level = v(xafe.xtop.ib_dc)
-wrdata front_end_{name}.txt in_level ib_core_level ib_post_level ib_dc_level""")
-    newline = "\n"
-    return f"""Horlux front end at level 1 of the test sequence, operating point of IN and the bias outputs
-.include {header}
-.include {netlist}
-{top_level(cells)}
-{harness}
-XAFE VDD 0 VDDD IN OUTP OUTN IBIAS RST_N LO_D INJ_ON_D UNIT1_D UNIT2_D horlux_afe
-.param lo=0
-
-VDD VDD 0 {{vdd}}
-VDDD VDDD 0 {{vddd}}
-IPD 0 PDK dc 0
-VRST RST_S 0 {{vddd}}
-VLO LO_S 0 {{lo*vddd}}
-VINJ INJ_S 0 {{vddd}}
-VU1 U1_S 0 {{vddd}}
-VU2 U2_S 0 0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{newline.join(analyses)}
-.endc
-.end
-"""
+            analyses += ["alterparam lo=1", "reset"]
+        analyses += ["op", "let in_level = v(in)", "let ib_core_level = v(xafe.xtop.ib_core)",
+                     "let ib_post_level = v(xafe.xtop.ib_post)", "let ib_dc_level = v(xafe.xtop.ib_dc)",
+                     f"wrdata front_end_{name}.txt in_level ib_core_level ib_post_level ib_dc_level"]
+    analyses.append(".endc")
+    return transistor_deck("Horlux front end at level 1 of the test sequence, operating point of IN and the bias outputs",
+                           header, netlist, cells, "\n".join(analyses), "lo=0")
 
 
 def front_end_levels(folder):

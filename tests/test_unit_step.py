@@ -89,18 +89,18 @@ def test_missing_or_garbled_points_fail(tmp_path):
     write_point(tmp_path / "steps_high_2.txt", {"vin1#branch": 20e-6})
     with pytest.raises(RecordError, match="vin0#branch"):
         unit_step.read_steps(tmp_path, 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("scale vin0#branch\n1.0 1.0e-5x\n", "not numeric"),
+    ("scale vin0#branch\n1.0 nan\n", "nan"),
+    ("scale vin0#branch\n1.0 1e-5\n2.0 2e-5\n", "one operating point"),
+    ("1.0 1e-5\n", "no vector names"),
+])
+def test_garbled_point_fails(tmp_path, text, message):
     path = tmp_path / "point.txt"
-    path.write_text("scale vin0#branch\n1.0 1.0e-5x\n")
-    with pytest.raises(RecordError, match="not numeric"):
-        unit_step.read_point(path, ["vin0#branch"])
-    path.write_text("scale vin0#branch\n1.0 nan\n")
-    with pytest.raises(RecordError, match="nan"):
-        unit_step.read_point(path, ["vin0#branch"])
-    path.write_text("scale vin0#branch\n1.0 1e-5\n2.0 2e-5\n")
-    with pytest.raises(RecordError, match="one operating point"):
-        unit_step.read_point(path, ["vin0#branch"])
-    path.write_text("1.0 1e-5\n")
-    with pytest.raises(RecordError, match="no vector names"):
+    path.write_text(text)
+    with pytest.raises(RecordError, match=message):
         unit_step.read_point(path, ["vin0#branch"])
 
 
