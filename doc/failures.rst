@@ -307,6 +307,14 @@ Repeated times in the system records
    45 steps shorter than that near breakpoints printed as the time before
    them. The bench sets numdgt to 15.
 
+CPU time over the CI budget
+   The whole CI run with the unit_step bench and the vce bench's light-pulse
+   record took 10765 s of bench CPU time against the plan's 10,000 s. The
+   two additions take about 470 s. The testmode and system benches, with the
+   same number of runs as in an earlier whole run, took 3076 and 999 s
+   against 2441 and 736 s. No bench has been shortened for it yet, and the
+   item stands in ``signoff/pending``.
+
 Start-up with light at ff_hot
    With the bias block's 64u/8u mirror and the 2 pF on VCAS1 together (either
    alone passed), the startup run at ff_hot with 500 uA stopped on a time

@@ -270,7 +270,7 @@ The project needs the `signoff` tool, ngspice, Icarus Verilog, KLayout's Python 
 | `make plots` | remakes the datasheet's plots in `doc/plots/` from fresh runs |
 | `make results` | writes the datasheet's result table `doc/results.rst` from the last `make signoff` |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1755 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF OPEN on the two gate-voltage rows of `signoff/pending` (spec 1528 s, faults 148 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, 10765 s in all in that run:
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1755 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF OPEN on the two gate-voltage rows of `signoff/pending` (spec 1528 s, faults 148 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, 10765 s in all in that run, which is above the plan's CI budget of 10,000 s and stands in `signoff/pending`:
 
 | Bench | Runs | CPU time | Bench | Runs | CPU time |
 |---|---|---|---|---|---|
