@@ -134,8 +134,8 @@ Injector leakage after the steering devices shrank
    swing is now 0.72 V, which holds the leakage near 40 nA.
 
 Unit step spread by the bias mirror
-   About one part in a hundred read its test-mode transimpedance more than
-   5 % off, which the testmode bench's ten samples could not show. The
+   The testmode bench's ten samples per corner stayed within 5 %, which
+   says little of the tail of the spread between parts. The
    unit_step bench (``signoff sim signoff/horlux.toml unit_step --corner C``)
    found the unit step I2 - I1 spread by 1.47 % at one sigma at tt and
    1.67 % at ff_cold, in both ranges, and the rows read up to 5.55 % (tt)
