@@ -438,9 +438,9 @@ bench that the table names.
      - Fix
      - Test or run
    * - T1
-     - One part in a hundred misses the 5 % test-mode limit because the
-       bias block's 16u/2u injector mirror spreads the unit step by 1.7 %
-       (one sigma).
+     - The bias block's 16u/2u injector mirror spreads the unit step by 1.5
+       to 1.7 % (one sigma), so the test-mode error's mean plus three sigma
+       reaches 5.98 % (ff_cold, low range) against the 5 % limit.
      - high
      - XMN1, XMN2 and XMN5 at 64u/8u.
      - rows ``unit_step_high`` and ``unit_step_low``
