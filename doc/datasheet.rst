@@ -142,7 +142,7 @@ Results
 
 The table gives every row of the specification and of the project's own at
 every corner, from ``signoff run signoff/horlux.toml`` in one whole CI run
-(``bash .ci/run`` on a clean clone, 1755 s on 8 cores, SIGNOFF OPEN on the
+(``bash .ci/run`` on a clean clone, 1659 s on 8 cores, SIGNOFF OPEN on the
 two gate-voltage rows of ``signoff/pending``), the
 same run as the README's table. ``make results`` writes the table from a
 run's ``values.csv``. Where a row is run at several light levels, ranges or mismatch

@@ -308,12 +308,13 @@ Repeated times in the system records
    them. The bench sets numdgt to 15.
 
 CPU time over the CI budget
-   The whole CI run with the unit_step bench and the vce bench's light-pulse
-   record took 10765 s of bench CPU time against the plan's 10,000 s. The
-   two additions take about 470 s. The testmode and system benches, with the
-   same number of runs as in an earlier whole run, took 3076 and 999 s
-   against 2441 and 736 s. No bench has been shortened for it yet, and the
-   item stands in ``signoff/pending``.
+   The first whole CI run that passed with the unit_step bench and the vce
+   bench's light-pulse record took 10765 s of bench CPU time against the
+   plan's 10,000 s. The two additions take about 450 s. The next whole run,
+   of the same benches with the same figures, took 9737 s, with testmode at
+   2920 against 3076 s and vce at 1841 against 2341 s, so the machine's
+   speed decides whether the budget holds. No bench has been shortened for
+   it.
 
 Start-up with light at ff_hot
    With the bias block's 64u/8u mirror and the 2 pF on VCAS1 together (either

@@ -157,7 +157,7 @@ Both benches were also run at ss_hot and ff_cold without mismatch (`signoff sim 
 
 The two errors differ by 0.87 % and 1.11 %. The test-mode transimpedances of the two schedules agree within 0.16 %, so the 16 ns windows do not bias the sampled bench. The difference lies in the references: photodiode steps of 50 and 100 uA read 0.7 to 1.3 % above the small-signal 10 MHz magnitude, which stays within 0.5 % from 80 kHz to 100 MHz (ff_cold, an ac scan of the schematic with 150 uA of light, run outside CI).
 
-Ten samples cannot show a part in a hundred, so the command bench `unit_step` (`horlux/unit_step.py`) holds 100 parts at tt and ff_cold (rows unit_step_high and unit_step_low). It wires the bias block and the injector as the analog top does, with IBIAS at 20 uA, INJ_ON high, and IN, IB_CORE, IB_POST and IB_DC held at the levels that an operating point of the whole front end gives them in each range. The unit step is I2 - I1, the DC current into IN at level 2 less that at level 1. One deck runs the nominal part, and one holds 100 copies of the pair under the kit's mismatch sections with a fixed seed, which draw every device of every copy apart. The testmode deck and its post script give the nominal part's err_high_pct and err_low_pct. Each row judges that error plus the mean less and plus three sigma of the parts' deviation from the nominal step, within ±5 %. The bench also prints the nominal step, the mean and sigma of the deviation, the least and the greatest part, and the nominal part's four bias currents. Signoff's own sampled rows (samples = 100 with statistic 3sigma) would run the command once for each part, reading the kit and simulating the front end anew each time, and could not add the nominal error. In the CI run it took 152 s of CPU time at tt and 172 s at ff_cold, about 90 s of each in the deck of 100 parts and most of the rest in the testmode deck:
+Ten samples cannot show a part in a hundred, so the command bench `unit_step` (`horlux/unit_step.py`) holds 100 parts at tt and ff_cold (rows unit_step_high and unit_step_low). It wires the bias block and the injector as the analog top does, with IBIAS at 20 uA, INJ_ON high, and IN, IB_CORE, IB_POST and IB_DC held at the levels that an operating point of the whole front end gives them in each range. The unit step is I2 - I1, the DC current into IN at level 2 less that at level 1. One deck runs the nominal part, and one holds 100 copies of the pair under the kit's mismatch sections with a fixed seed, which draw every device of every copy apart. The testmode deck and its post script give the nominal part's err_high_pct and err_low_pct. Each row judges that error plus the mean less and plus three sigma of the parts' deviation from the nominal step, within ±5 %. The bench also prints the nominal step, the mean and sigma of the deviation, the least and the greatest part, and the nominal part's four bias currents. Signoff's own sampled rows (samples = 100 with statistic 3sigma) would run the command once for each part, reading the kit and simulating the front end anew each time, and could not add the nominal error. In the CI run it took 133 s of CPU time at tt and 160 s at ff_cold, most of it in the deck of 100 parts and the testmode deck:
 
 | Corner | Nominal step, high and low | Sigma of the parts, high and low | Nominal test-mode error, high and low | unit_step_high | unit_step_low |
 |---|---|---|---|---|---|
@@ -270,19 +270,19 @@ The project needs the `signoff` tool, ngspice, Icarus Verilog, KLayout's Python 
 | `make plots` | remakes the datasheet's plots in `doc/plots/` from fresh runs |
 | `make results` | writes the datasheet's result table `doc/results.rst` from the last `make signoff` |
 
-`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1755 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF OPEN on the two gate-voltage rows of `signoff/pending` (spec 1528 s, faults 148 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, 10765 s in all in that run, which is above the plan's CI budget of 10,000 s and stands in `signoff/pending`:
+`.ci/run` installs what is missing and calls `make check`. Python needs numpy, scipy, pytest and klayout, and `make plots` needs matplotlib as well. The two configurations run side by side. The whole CI run on a clean clone took 1659 s on 8 cores: `signoff run signoff/horlux.toml` ends SIGNOFF OPEN on the two gate-voltage rows of `signoff/pending` (spec 1397 s, faults 182 s) and `signoff run signoff/horlux_core.toml` ends SIGNOFF PASS. `make check` prints the CPU time of each bench over all its runs, 9737 s in all in that run, within the plan's CI budget of 10,000 s:
 
 | Bench | Runs | CPU time | Bench | Runs | CPU time |
 |---|---|---|---|---|---|
-| testmode | 50 | 3076 s | link | 10 | 651 s |
-| vce | 5 | 2341 s | loops | 15 | 459 s |
-| offset | 200 | 1244 s | thd | 10 | 342 s |
-| system | 3 | 999 s | unit_step | 2 | 325 s |
-| startup | 10 | 832 s | model | 5 | 276 s |
-| ac | 15 | 95 s | supply | 5 | 66 s |
-| ctrl | 1 | 37 s | noise | 5 | 22 s |
+| testmode | 50 | 2920 s | link | 10 | 544 s |
+| vce | 5 | 1841 s | thd | 10 | 436 s |
+| offset | 200 | 1313 s | loops | 15 | 378 s |
+| system | 3 | 908 s | unit_step | 2 | 293 s |
+| startup | 10 | 622 s | model | 5 | 267 s |
+| ac | 15 | 88 s | supply | 5 | 60 s |
+| ctrl | 1 | 37 s | noise | 5 | 30 s |
 
-A vce run (458 to 480 s) and a system run (324 to 340 s) are the longest single runs. Runs start in the order of the rows, so the project's row testmode_system comes first among its own rows. The testmode and system benches took 26 % and 36 % more CPU time than in an earlier whole run with the same number of runs (2441 and 736 s), and the whole run kept 45 s within 30 minutes. The planted faults rerun their rows at every corner, and rf1_short reruns the model bench five times.
+A vce run (365 to 374 s) and a system run (288 to 321 s) are the longest single runs. Runs start in the order of the rows, so the project's row testmode_system comes first among its own rows. The run before it, of the same benches with the figures of the table above, took 1755 s and 10765 s of CPU time, over the budget, so the machine's speed alone moves the whole run by a tenth and the budget keeps little margin. The planted faults rerun their rows at every corner, and rf1_short reruns the model bench five times.
 
 ## Documents
 
